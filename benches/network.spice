@@ -1,0 +1,68 @@
+* ==============================================================================
+* network.spice                  Filter opened at each OTA for .ac and .noise
+* ==============================================================================
+* The filter with its integrators written out, so that a source can sit at each
+* OTA input (vinj*) and each cmfb input (vcminj*). Every injection source is 0 V
+* and AC 0 until a bench sets one. With the clock held, the summing nodes, the
+* outputs and cmfb have no DC path, so 1 GH inductors hold them at the voltages
+* of bench sources (vhold*), which a short transient sets.
+
+.param tper = {1/10.24e6}
+.param vcm  = 0.6
+
+* Supply, reference current, clock
+vdd    vdd 0 {vdd}
+iref   vdd iref 10u
+rref   vdd iref 10meg
+vclk   clk_src 0 dc {vdd} pulse(0 {vdd} 0 200p 200p {tper/2 - 200p} {tper})
+rclk   clk_src clk 50
+vinp   srcp 0 {vcm}
+vinn   srcn 0 {vcm}
+rinp   srcp inp 1k
+rinn   srcn inn 1k
+vpor   por 0 dc 0 pwl(0 {vdd} 500n {vdd} 502n 0)
+
+xclock clk p1 p1b p2 p2b p1e p2e vdd 0 natif_clkgen
+xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por_unused vdd 0 natif_bias
+
+* First integrator
+xarray1 inp inn x2p x2n x1p x1n s1p s1n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array1
+vinj1p  a1p s1p dc 0 ac 0
+vinj1n  a1n s1n dc 0 ac 0
+xota1   a1n a1p x1p x1n c1o vbp vbpc vbnc vbn vdd 0 natif_ota
+vcminj1 c1o c1 dc 0 ac 0
+xcmfb1  x1p x1n c1 vocm vbref p1 p1b p2 p2b vdd 0 natif_cmfb
+
+* Second integrator
+xarray2 x1p x1n x2p x2n s2p s2n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array2
+vinj2p  a2p s2p dc 0 ac 0
+vinj2n  a2n s2n dc 0 ac 0
+xota2   a2n a2p x2p x2n c2o vbp vbpc vbnc vbn vdd 0 natif_ota
+vcminj2 c2o c2 dc 0 ac 0
+xcmfb2  x2p x2n c2 vocm vbref p1 p1b p2 p2b vdd 0 natif_cmfb
+
+* Output load
+cloadp x1p 0 1p
+cloadn x1n 0 1p
+
+* DC holding of the floating nodes
+vholds1p hs1p 0 0.3
+vholds1n hs1n 0 0.3
+vholds2p hs2p 0 0.3
+vholds2n hs2n 0 0.3
+vholdx1p hx1p 0 {vcm}
+vholdx1n hx1n 0 {vcm}
+vholdx2p hx2p 0 {vcm}
+vholdx2n hx2n 0 {vcm}
+vholdc1  hc1 0 0.7
+vholdc2  hc2 0 0.7
+lholds1p hs1p s1p 1e9
+lholds1n hs1n s1n 1e9
+lholds2p hs2p s2p 1e9
+lholds2n hs2n s2n 1e9
+lholdx1p hx1p x1p 1e9
+lholdx1n hx1n x1n 1e9
+lholdx2p hx2p x2p 1e9
+lholdx2n hx2n x2n 1e9
+lholdc1  hc1 c1 1e9
+lholdc2  hc2 c2 1e9
