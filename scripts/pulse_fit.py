@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pulse_fit.py                   Pulse response fit to the biquad
+# ==============================================================================
+
+import sys
+
+import numpy as np
+
+import biquad
+import waveform
+from waveform import MeasurementError
+
+MINIMUM_PERIODS = 20
+
+
+# ------------------------------------------------------------------------------
+# Sampling
+# ------------------------------------------------------------------------------
+
+def sequences(table):
+    """Return u[n-1/2], u[n], x1[n] and fs from the clocked waveforms.
+
+    Period n runs from a fall of p1e to the next one. The input is sampled
+    before both falls, and x1[n], integrated in phase 2, is read before the
+    fall of p1e that closes the period.
+    """
+    level = waveform.clock_level(table, ("p1e", "p2e"))
+    phase1_ends = waveform.edges(table, "p1e", level, rising=False)
+    phase2_ends = waveform.edges(table, "p2e", level, rising=False)
+    if len(phase1_ends) < 2:
+        raise MeasurementError(f"{table.path}: {len(phase1_ends)} falls of p1e")
+
+    phase2_ends = phase2_ends[phase2_ends > phase1_ends[0]]
+    count = min(len(phase2_ends), len(phase1_ends) - 1)
+    phase1_ends = phase1_ends[:count + 1]
+    phase2_ends = phase2_ends[:count]
+    if count < MINIMUM_PERIODS:
+        raise MeasurementError(f"{table.path}: {count} clock periods, at least {MINIMUM_PERIODS} needed")
+    if not (np.all(phase1_ends[:-1] < phase2_ends) and np.all(phase2_ends < phase1_ends[1:])):
+        raise MeasurementError(f"{table.path}: falls of p1e and p2e do not alternate")
+
+    u_phase1 = waveform.before(table, "vin", phase1_ends[:-1])
+    u_phase2 = waveform.before(table, "vin", phase2_ends)
+    x1 = waveform.before(table, "vout", phase1_ends[1:])
+    fs = (len(phase1_ends) - 1) / (phase1_ends[-1] - phase1_ends[0])
+    return u_phase1, u_phase2, x1, fs
+
+
+# ------------------------------------------------------------------------------
+# Least-squares fit
+# ------------------------------------------------------------------------------
+
+def fit(u_phase1, u_phase2, x1):
+    """Fit x1[n] = a1 x1[n-1] + a2 x1[n-2] + b0 w[n] + b1 w[n-1] + b2 w[n-2] + offset.
+
+    Returns the numerator b and denominator a in powers of z^-1, a[0] = 1.
+    """
+    w = np.asarray(u_phase2) + np.asarray(u_phase1)
+    x1 = np.asarray(x1)
+    n = np.arange(2, len(x1))
+    columns = np.column_stack([x1[n - 1], x1[n - 2], w[n], w[n - 1], w[n - 2], np.ones(len(n))])
+    if np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise ValueError("the record holds no pulse to fit")
+    solution = np.linalg.lstsq(columns, x1[n], rcond=None)[0]
+    a1, a2, b0, b1, b2, _ = solution
+    return np.array([b0, b1, b2]), np.array([1.0, -a1, -a2])
+
+
+def measure():
+    folder = waveform.run_folder(sys.argv[1] if len(sys.argv) > 1 else None)
+    table = waveform.read_table(folder / "pulse.txt", ("time", "vin", "vout", "p1e", "p2e"))
+    u_phase1, u_phase2, x1, fs = sequences(table)
+    try:
+        b, a = fit(u_phase1, u_phase2, x1)
+        f0, q, gain = biquad.centre(b, a, fs)
+    except ValueError as error:
+        raise MeasurementError(f"{table.path}: {error}") from None
+    waveform.report([("f0_fit_mhz", f0 / 1e6), ("q_fit", q), ("gain_db", gain)])
+
+
+if __name__ == "__main__":
+    waveform.main(measure)

@@ -1,0 +1,164 @@
+# ==============================================================================
+# test_pulse_fit.py              Pulse fit against the loop equations
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import biquad
+import pulse_fit
+import waveform
+from conftest import FS, Clock, assert_fails, figures, held_output, run_script, write_pwl
+
+SETTLING = 20
+PERIODS  = 170
+HEIGHT   = 0.05
+OFFSET   = 0.003
+
+# Ratios of the first, rejected design: d = k/Q without prewarping
+FIRST_D = 0.063359
+FIRST_K = math.sqrt(0.100361)
+FIRST   = {"CIN": FIRST_D, "CD": FIRST_D, "CB": FIRST_K, "CF1": 1.0, "CA": FIRST_K, "CF2": 1.0}
+
+
+# ------------------------------------------------------------------------------
+# Synthetic record
+# ------------------------------------------------------------------------------
+
+def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=()):
+    """Write pulse.txt for the equations driven by a one-period pulse.
+
+    The pulse starts `delay` periods into period SETTLING, and the output of
+    period n holds x1[n + slip].
+    """
+    period = 1 / fs
+    clock = Clock(PERIODS + 1, period)
+    start = clock.p1_rise[SETTLING] - 1.5e-9 + delay * period
+    vin = [(0.0, 0.0), (start, 0.0), (start + 0.5e-9, HEIGHT),
+           (start + period, HEIGHT), (start + period + 0.5e-9, 0.0), (clock.end, 0.0)]
+
+    table = np.array(vin)
+    u_phase1 = np.interp(clock.p1e_fall - waveform.LEAD, table[:, 0], table[:, 1])
+    u_phase2 = np.interp(clock.p2e_fall - waveform.LEAD, table[:, 0], table[:, 1])
+    x1, _ = biquad.integrate(u_phase1, u_phase2, caps)
+    x1 = np.concatenate(([0.0], x1, [x1[-1]])) + OFFSET
+
+    held = [x1[min(max(m + slip, 0), len(x1) - 1)] for m in range(PERIODS + 2)]
+    vout = held_output(clock, held)
+
+    signals = {"vin": vin, "vout": vout, "p1e": clock.points("p1e"), "p2e": clock.points("p2e")}
+    for name in drop:
+        del signals[name]
+    return write_pwl(folder / "pulse.txt", signals)
+
+
+def fitted(folder):
+    table = waveform.read_table(folder / "pulse.txt", ("vin", "vout", "p1e", "p2e"))
+    u_phase1, u_phase2, x1, fs = pulse_fit.sequences(table)
+    return pulse_fit.fit(u_phase1, u_phase2, x1), fs
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_design_ratios(tmp_path):
+    pulse_record(tmp_path)
+    values = figures(run_script("pulse_fit.py", tmp_path))
+    assert values["f0_fit_mhz"][0] == pytest.approx(1.0010, abs=2e-4)
+    assert values["q_fit"][0] == pytest.approx(4.979, abs=0.002)
+    assert values["gain_db"][0] == pytest.approx(0.313, abs=0.005)
+
+
+def test_first_ratios(tmp_path):
+    # The poles of d = 0.063359 and k1 k2 = 0.100361 give Q = 5.325
+    pulse_record(tmp_path, caps=FIRST)
+    values = figures(run_script("pulse_fit.py", tmp_path))
+    assert values["q_fit"][0] == pytest.approx(5.325, abs=0.005)
+    assert values["f0_fit_mhz"][0] == pytest.approx(1.0006, abs=2e-4)
+
+
+def test_clock_from_edges(tmp_path):
+    pulse_record(tmp_path, fs=2 * FS)
+    values = figures(run_script("pulse_fit.py", tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}))
+    assert values["f0_fit_mhz"][0] == pytest.approx(2.0020, abs=4e-4)
+    assert values["q_fit"][0] == pytest.approx(4.979, abs=0.002)
+
+
+def test_pulse_shift(tmp_path):
+    gains = []
+    for delay in (0.25, 0.5):
+        folder = tmp_path / f"delay{delay}"
+        folder.mkdir()
+        pulse_record(folder, delay=delay)
+        gains.append(figures(run_script("pulse_fit.py", folder))["gain_db"][0])
+    assert gains[0] == pytest.approx(gains[1], abs=0.02)
+
+
+def test_alignment(tmp_path):
+    (b, a), fs = fitted(pulse_record(tmp_path).parent)
+    b_true, a_true = biquad.coefficients()
+    assert fs == pytest.approx(FS, rel=1e-7)
+    assert np.allclose(b, b_true, atol=1e-9)
+    assert np.allclose(a, a_true, atol=1e-9)
+
+
+# A late slip is absorbed by b2 and leaves f0, Q and the gain magnitude
+# unchanged, so the numerator is what shows it
+@pytest.mark.parametrize("slip", [-1, 1])
+def test_slip_is_seen(tmp_path, slip):
+    (b, a), _ = fitted(pulse_record(tmp_path, slip=slip).parent)
+    b_true, a_true = biquad.coefficients()
+    assert not np.allclose(b, b_true, atol=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "not found")
+
+
+def test_missing_column(tmp_path):
+    pulse_record(tmp_path, drop=("p2e",))
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "p2e")
+
+
+def test_no_run_folder():
+    assert_fails(run_script("pulse_fit.py"), "SIGNOFF_DIR")
+
+
+def test_garbled_cell(tmp_path):
+    path = pulse_record(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[2], "1.2.3e-3", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "line 41")
+
+
+def test_nan_cell(tmp_path):
+    path = pulse_record(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(lines[50].split()[1], "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "NaN")
+
+
+def test_short_record(tmp_path):
+    path = pulse_record(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100]) + "\n")
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "clock periods")
+
+
+def test_no_pulse(tmp_path):
+    path = pulse_record(tmp_path)
+    table = waveform.read_table(path, ("vin",))
+    table.data[:, table.index("vin")] = 0.0
+    lines = path.read_text().splitlines()[:1]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in table.data]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "no pulse")
