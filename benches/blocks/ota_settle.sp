@@ -1,0 +1,130 @@
+NATIF OTA1 phase-2 settling and slew
+* ==============================================================================
+* ota_settle.sp                  OTA1 phase-2 step settling and slew
+* ==============================================================================
+.include corner.spice
+.include cells.spice
+
+* ==============================================================================
+* Stand-in bias
+* ==============================================================================
+* The cascode gates and vicm come from ideal servos that hold the replica drains
+* where natif_bias will hold them, so the OTA sees the contract voltages exactly.
+* Each servo output has a 1 ms RC, because a servo without a pole rings at the
+* timestep in a transient.
+.subckt standin_bias vbp vbpc vbnc vbn vbref vicm vdd vss
+iref1  vdd vbn   10u
+rref1  vdd vbn   10meg
+xn1    n1 vbn vss vss     sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xn2    vbn vbnc n1 vss    sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
+iref2  vdd vbref 10u
+rref2  vdd vbref 10meg
+xn3    n3 vbref vss vss   sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
+xn4    vbref vbnc n3 vss  sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
+en     vbncs vss nref n1  1e3
+rn     vbncs vbnc         100meg
+cn     vbnc vss           10p
+vnref  nref vss           0.3
+
+iref3  vbp vss   10u
+rref3  vbp vss   10meg
+xp1    p1 vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
+xp2    vbp vbpc p1 vdd    sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
+ep     vbpcs vss pref p1  1e3
+rp     vbpcs vbpc         100meg
+cp     vbpc vss           10p
+vpref  vdd pref           0.3
+
+xtc    tc vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048333 nrs=0.048333
+xrep   vss vicm tc tc     sky130_fd_pr__pfet_01v8 L=0.5 W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
+eicm   vicms vss tref tc  1e3
+ricm   vicms vicm         100meg
+cicm   vicm vss           10p
+vtref  vdd tref           0.35
+.ends
+
+* ==============================================================================
+* OTA1 in its phase-2 network
+* ==============================================================================
+vdd    vdd  0  {vdd}
+vocm   vocm 0  0.6
+
+xbias  vbp vbpc vbnc vbn vbref vicm vdd 0 standin_bias
+xota   sp sn op on cmfb vbp vbpc vbnc vbn vdd 0 natif_ota
+xcmfb  op on cmfb vocm vbref 0 vdd vdd 0 vdd 0 natif_cmfb
+
+* Network, CMFB switches held in phase 2
+cfp    op sn   2.95p
+cfn    on sp   2.95p
+cbp    sp dp   1.4p
+cbn    sn dn   1.4p
+clp    op 0    1.4p
+cln    on 0    1.4p
+cd     op on   0.2p
+
+* Branch drive, 0.25 V differential output step, then 0.5 V back for slew
+vstepp dpx vicm pwl(0 0 5n 0 5.2n  0.2636 55n  0.2636 55.2n -0.2636)
+vstepn dnx vicm pwl(0 0 5n 0 5.2n -0.2636 55n -0.2636 55.2n  0.2636)
+rdp    dpx dp  200
+rdn    dnx dn  200
+
+* Operating point only, open over the run
+* A 1 GH inductor turns femtoamps of numerical current noise into volts at
+* picosecond steps, so the transient uses 10 H. Over 105 ns that carries a few
+* nA, which moves the summing-node charge by less than 0.01% of the step.
+lsp    sp vicm 10
+lsn    sn vicm 10
+lop    op vocm 10
+lon    on vocm 10
+lcm    cmfb cms 10
+vcms   cms 0   0.7
+
+.control
+set noaskquit
+
+* cmfb bias, Newton on the output inductor current
+op
+let tmp = v(vbref)
+set vc = "$&tmp"
+repeat 6
+  alter @vcms[dc] = $vc
+  op
+  let tmp = i(lop) + i(lon)
+  set ea = "$&tmp"
+  alter @vcms[dc] = $vc + 1m
+  op
+  let tmp = $vc - 1m*$ea/(i(lop) + i(lon) - $ea)
+  set vc = "$&tmp"
+  destroy all
+end
+alter @vcms[dc] = $vc
+op
+foreach l lsp lsn lop lon lcm
+  let tmp = i($l)*1e9
+  echo "i_{$l}_na = $&tmp"
+end
+
+tran 10p 105n 0 20p
+
+* Settling to 0.1% of the step
+let vod = v(op) - v(on)
+meas tran vstart find vod at=4.9n
+meas tran vfinal find vod at=54n
+let band = 0.001*abs(vfinal - vstart)
+let outside = (time gt 5.1n) * (time lt 54n) * (abs(vod - vfinal) gt band)
+let tlast = vecmax(outside*time)
+let tmp = (tlast - 5n)*1e9
+echo "tsettle_ns = $&tmp"
+let tmp = vfinal - vstart
+echo "step_v = $&tmp"
+* Slew per side, after the input edge of the back step
+let srp = abs(deriv(v(op)))
+let srn = abs(deriv(v(on)))
+meas tran slewp max srp from=56n to=100n
+meas tran slewn max srn from=56n to=100n
+let tmp = min(slewp, slewn)/1e6
+echo "slew_vus = $&tmp"
+meas tran vopmin min v(op) from=5n to=105n
+meas tran vopmax max v(op) from=5n to=105n
+.endc
+.end
