@@ -1,9 +1,10 @@
 * ==============================================================================
 * network.spice                  Filter opened at each OTA for .ac and .noise
 * ==============================================================================
-* The filter with its integrators written out, so that a source can sit at each
-* OTA input (vinj*) and each cmfb input (vcminj*). Every injection source is 0 V
-* and AC 0 until a bench sets one. With the clock held, the summing nodes, the
+* The filter with its integrators written out, so that the loop of each OTA can
+* be opened by Tian's double injection: a series voltage source and a shunt
+* current source at each OTA input (vinj*, iinj*) and each cmfb input (vcminj*,
+* icminj*). Every injection is AC 0 until a bench sets one. With the clock held, the summing nodes, the
 * outputs and cmfb have no DC path, so 1 GH inductors hold them at the voltages
 * of bench sources (vhold*), which a short transient sets.
 
@@ -14,13 +15,13 @@
 vdd    vdd 0 {vdd}
 iref   vdd iref 10u
 rref   vdd iref 10meg
-vclk   clk_src 0 dc {vdd} pulse(0 {vdd} 0 200p 200p {tper/2 - 200p} {tper})
+vclk   clk_src 0 dc {vdd} pulse({vdd} 0 {tper/2} 200p 200p {tper/2 - 200p} {tper})
 rclk   clk_src clk 50
 vinp   srcp 0 {vcm}
 vinn   srcn 0 {vcm}
 rinp   srcp inp 1k
 rinn   srcn inn 1k
-vpor   por 0 dc 0 pwl(0 {vdd} 500n {vdd} 502n 0)
+vpor   por 0 0
 
 xclock clk p1 p1b p2 p2b p1e p2e vdd 0 natif_clkgen
 xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por_unused vdd 0 natif_bias
@@ -28,18 +29,24 @@ xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por_unused vdd 0 natif_bias
 * First integrator
 xarray1 inp inn x2p x2n x1p x1n s1p s1n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array1
 vinj1p  a1p s1p dc 0 ac 0
-vinj1n  a1n s1n dc 0 ac 0
+vinj1n  a1n s1n dc 0 ac 0 180
+iinj1p  0 a1p dc 0 ac 0
+iinj1n  0 a1n dc 0 ac 0 180
 xota1   a1n a1p x1p x1n c1o vbp vbpc vbnc vbn vdd 0 natif_ota
 vcminj1 c1o c1 dc 0 ac 0
-xcmfb1  x1p x1n c1 vocm vbref p1 p1b p2 p2b vdd 0 natif_cmfb
+icminj1 0 c1o dc 0 ac 0
+xcmfb1  x1p x1n c1 vocm vbref por p1 p1b p2 p2b vdd 0 natif_cmfb
 
 * Second integrator
 xarray2 x1p x1n x2p x2n s2p s2n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array2
 vinj2p  a2p s2p dc 0 ac 0
-vinj2n  a2n s2n dc 0 ac 0
+vinj2n  a2n s2n dc 0 ac 0 180
+iinj2p  0 a2p dc 0 ac 0
+iinj2n  0 a2n dc 0 ac 0 180
 xota2   a2n a2p x2p x2n c2o vbp vbpc vbnc vbn vdd 0 natif_ota
 vcminj2 c2o c2 dc 0 ac 0
-xcmfb2  x2p x2n c2 vocm vbref p1 p1b p2 p2b vdd 0 natif_cmfb
+icminj2 0 c2o dc 0 ac 0
+xcmfb2  x2p x2n c2 vocm vbref por p1 p1b p2 p2b vdd 0 natif_cmfb
 
 * Output load
 cloadp x1p 0 1p

@@ -3,7 +3,7 @@
 * settle.sp                      Settling margin of both OTAs at full swing
 * ==============================================================================
 * A square wave at fs/10 builds the output up to about 0.5 Vpp. One phase 2 is
-* stretched to 2.5 periods where an output makes its largest change of one
+* stretched to 1.5 periods where an output makes its largest change of one
 * period, so that it can settle fully: period 81 for x1 (the period after an
 * input edge), period 78 for x2. The integrating window is read from an
 * ordinary phase 2.
@@ -14,7 +14,7 @@
 .param tper    = {1/fclk}
 .param sqamp   = 0.26
 .param vcm     = 0.6
-.param stretch = {2*tper}
+.param stretch = {tper}
 .param nstretch = 81
 
 * Supply, reference current
@@ -22,7 +22,8 @@ vdd   vdd 0 {vdd}
 iref  vdd iref 10u
 rref  vdd iref 10meg
 
-* Clock: phase 2 of period nstretch held for 2.5 periods
+* Clock: phase 2 of period nstretch held for 1.5 periods, ending before the
+* next input edge
 vclka clk_mid 0 pulse(0 {vdd} 0 200p 200p {tper/2 - 200p} {tper} {nstretch + 1})
 vclkb clk_src clk_mid pulse(0 {vdd} {(nstretch + 1)*tper + stretch} 200p 200p {tper/2 - 200p} {tper})
 rclk  clk_src clk 50

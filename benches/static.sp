@@ -4,8 +4,8 @@
 * ==============================================================================
 * A 3 us transient with the clock running sets the held voltages. The clock is
 * then held in one phase, the operating point is checked, and each loop is
-* opened in turn by a series source (Middlebrook's voltage injection, so the
-* summing node's low impedance against the OTA input keeps the loading error small).
+* opened in turn by Tian's double injection, which is exact whatever the
+* impedances on either side of the break.
 
 .include network.spice
 
@@ -38,12 +38,37 @@ foreach phase 1 2
   end
   alter vclk dc = $vclock
 
+  * cmfb is held where the OTA's own common-mode current is zero, by Newton
+  * steps on each OTA's output inductor current. Sampled in the transient, it
+  * sits a few tens of millivolts off that point, on the refresh ripple.
+  repeat 4
+    op
+    let held1 = v(c1)
+    let held2 = v(c2)
+    let current1 = i(lholdx1p) + i(lholdx1n)
+    let current2 = i(lholdx2p) + i(lholdx2n)
+    set cmfb1 = "$&held1"
+    set cmfb2 = "$&held2"
+    set current1 = "$&current1"
+    set current2 = "$&current2"
+    let moved1 = held1 + 0.1m
+    let moved2 = held2 + 0.1m
+    alter vholdc1 dc = $&moved1
+    alter vholdc2 dc = $&moved2
+    op
+    let corrected1 = $cmfb1 - 0.1m * $current1 / (i(lholdx1p) + i(lholdx1n) - $current1)
+    let corrected2 = $cmfb2 - 0.1m * $current2 / (i(lholdx2p) + i(lholdx2n) - $current2)
+    alter vholdc1 dc = $&corrected1
+    alter vholdc2 dc = $&corrected2
+  end
+
   * operating point: every holding inductor must carry under 100 nA
   op
   let worst = 0
   foreach node s1p s1n s2p s2n x1p x1n x2p x2n c1 c2
-    if abs(lhold{$node}#branch) > worst
-      let worst = abs(lhold{$node}#branch)
+    let current = abs(i(lhold{$node}))
+    if current > worst
+      let worst = current
     end
   end
   let op_worst_na = worst * 1e9
@@ -53,12 +78,34 @@ foreach phase 1 2
     echo "Error: a holding inductor carries $&op_worst_na nA in phase $phase"
   end
 
-  * differential loops
+  * loop gains, voltage then current injection, for each OTA
   foreach ota 1 2
-    alter vinj{$ota}p ac = 0.5
-    alter vinj{$ota}n ac = -0.5
+    alter vinj{$ota}p acmag=1
+    alter vinj{$ota}n acmag=1
+    alter vcminj$ota acmag=1
     ac dec 20 1k 3g
-    let loopgain = -(v(s{$ota}p) - v(s{$ota}n)) / (v(a{$ota}p) - v(a{$ota}n))
+    set voltage_run = "$curplot"
+    let va = (v(a{$ota}p) - v(a{$ota}n)) / 2
+    let ia = (i(vinj{$ota}p) - i(vinj{$ota}n)) / 2
+    let vca = v(c{$ota}o)
+    let ica = i(vcminj$ota)
+    alter vinj{$ota}p acmag=0
+    alter vinj{$ota}n acmag=0
+    alter vcminj$ota acmag=0
+
+    alter iinj{$ota}p acmag=1
+    alter iinj{$ota}n acmag=1
+    alter icminj$ota acmag=1
+    ac dec 20 1k 3g
+    alter iinj{$ota}p acmag=0
+    alter iinj{$ota}n acmag=0
+    alter icminj$ota acmag=0
+
+    let va = {$voltage_run}.va
+    let ia = {$voltage_run}.ia
+    let vb = (v(a{$ota}p) - v(a{$ota}n)) / 2
+    let ib = (i(vinj{$ota}p) - i(vinj{$ota}n)) / 2
+    let loopgain = -1 / (1 - 1 / (2 * (ia * vb - va * ib) + va + ib))
     let gain_db = db(loopgain)
     let phase_deg = 180 / pi * cph(loopgain)
     meas ac ugf when gain_db = 0 fall = 1
@@ -66,26 +113,21 @@ foreach phase 1 2
     let dc_gain_db = gain_db[0]
     let pm_deg = 180 + phase_ugf
     let ugf_mhz = ugf / 1e6
-    echo "ota$ota phase$phase"
-    print dc_gain_db ugf_mhz pm_deg
-    alter vinj{$ota}p ac = 0
-    alter vinj{$ota}n ac = 0
-  end
 
-  * common-mode loops
-  foreach ota 1 2
-    alter vcminj$ota ac = 1
-    ac dec 20 1k 3g
-    let loopgain = -v(c$ota) / v(c{$ota}o)
-    let gain_db = db(loopgain)
-    let phase_deg = 180 / pi * cph(loopgain)
-    meas ac cm_ugf when gain_db = 0 fall = 1
-    meas ac cm_phase_ugf find phase_deg when gain_db = 0 fall = 1
+    let vca = {$voltage_run}.vca
+    let ica = {$voltage_run}.ica
+    let vcb = v(c{$ota}o)
+    let icb = i(vcminj$ota)
+    let cm_loopgain = -1 / (1 - 1 / (2 * (ica * vcb - vca * icb) + vca + icb))
+    let cm_gain_db = db(cm_loopgain)
+    let cm_phase_deg = 180 / pi * cph(cm_loopgain)
+    meas ac cm_ugf when cm_gain_db = 0 fall = 1
+    meas ac cm_phase_ugf find cm_phase_deg when cm_gain_db = 0 fall = 1
+    let cm_dc_gain_db = cm_gain_db[0]
     let cm_pm_deg = 180 + cm_phase_ugf
     let cm_ugf_mhz = cm_ugf / 1e6
-    echo "ota$ota phase$phase common mode"
-    print cm_ugf_mhz cm_pm_deg
-    alter vcminj$ota ac = 0
+    echo "ota$ota phase$phase"
+    print dc_gain_db ugf_mhz pm_deg cm_dc_gain_db cm_ugf_mhz cm_pm_deg
   end
 
   * output noise of the held network, for the noise estimate

@@ -216,15 +216,11 @@ def array(cell, spec):
         sheet.wire_load(f"CWOUT{side}", 1200, y, f"out{side}", 30, "wire load estimate, output")
         y += 300
 
-    # Power-on reset: summing nodes to vicm, outputs shorted
+    # Power-on reset: summing nodes to vicm
     for side in "pn":
         sheet.mos("nfet_01v8_lvt", f"MRESET{side}", 0, y, f"sum{side}", "por", "vicm", "vss", 1, 1,
                   "reset only, no speed needed")
         y += 150
-    sheet.gate("SHORT", 0, y, "outp", "outn", "por", "porb", (1, 1, 2, 1), "reset only, no speed needed")
-    y += 300
-    sheet.mos("pfet_01v8", "MPORB_P", 0, y, "porb", "por", "vdd", "vdd", 1, 1, "local inverter for porb")
-    sheet.mos("nfet_01v8", "MPORB_N", 0, y + 100, "porb", "por", "vss", "vss", 0.5, 1)
     sheet.write(f"xschem/{cell}.sch")
 
 

@@ -16,23 +16,32 @@ FINAL_SHARE = 0.05
 QUIET_SHARE = 0.10
 
 
-def final_value(time, values):
-    """Time average over the last 5% of the record, since steps are uneven."""
-    start = time[-1] - FINAL_SHARE * (time[-1] - time[0])
-    grid = np.concatenate(([start], time[time > start]))
-    curve = np.interp(grid, time, values)
-    return float(np.sum((curve[1:] + curve[:-1]) * np.diff(grid)) / 2 / (grid[-1] - grid[0]))
+def samples(table, name, ramp_end):
+    """The common mode at the end of every phase 1 after the ramp, where the outputs are held.
+
+    Between those instants the switches kick the common mode by tens of
+    millivolts at each edge, which is no part of its settling.
+    """
+    level = waveform.clock_level(table, ("p1",))
+    ends = waveform.edges(table, "p1", level, rising=False)
+    ends = ends[ends - waveform.LEAD >= ramp_end]
+    if len(ends) < 20:
+        raise MeasurementError(f"{table.path}: {len(ends)} falls of p1 after the ramp, at least 20 needed")
+    return ends - waveform.LEAD, waveform.before(table, name, ends)
 
 
-def settle_time(table, name):
-    time, values = table["time"], table[name]
-    final = final_value(time, values)
-    settled = waveform.last_outside(time, np.abs(values - final), BAND)
-    if settled is None:
-        settled = float(time[0])
-    if settled > time[-1] - QUIET_SHARE * (time[-1] - time[0]):
+def settle_time(table, name, ramp_end):
+    """Time of the first sample from which the common mode stays within 10 mV of its final value."""
+    time, values = samples(table, name, ramp_end)
+    tail = time > time[-1] - FINAL_SHARE * (time[-1] - time[0])
+    final = float(np.mean(values[tail]))
+    outside = np.nonzero(np.abs(values - final) > BAND)[0]
+    if len(outside) == 0:
+        return ramp_end, final
+    last = outside[-1]
+    if last == len(time) - 1 or time[last] > time[-1] - QUIET_SHARE * (time[-1] - time[0]):
         raise MeasurementError(f"{table.path}: {name} still moves in the last 10% of the record")
-    return settled, final
+    return float(time[last + 1]), final
 
 
 def period(table, ramp_end):
@@ -60,7 +69,7 @@ def measure():
     figures = []
     cycles = []
     for name in ("cm1", "cm2"):
-        settled, final = settle_time(table, name)
+        settled, final = settle_time(table, name, ramp_end)
         cycles.append(max(0.0, (settled - ramp_end) / clock))
         figures.append((f"{name}_final_v", final))
     waveform.report([("cm_settle_cycles", max(cycles))] + figures)

@@ -7,5 +7,5 @@
 + p1 p1b p2 p2b p1e p2e vdd vss
 xarray bpp bpn outp outn sump sumn vicm por p1 p1b p2 p2b p1e p2e vdd vss natif_array2
 xota   sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss natif_ota
-xcmfb  outp outn cmfb vocm vbref p1 p1b p2 p2b vdd vss natif_cmfb
+xcmfb  outp outn cmfb vocm vbref por p1 p1b p2 p2b vdd vss natif_cmfb
 .ends natif_int2

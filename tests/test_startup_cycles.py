@@ -23,9 +23,21 @@ def approach(final, cycles, start=0.3):
     return curve
 
 
+CLOCK = Clock(48, PERIOD, start=RAMP + 0.3e-9)
+
+
+def sampled_cycles(curve, final):
+    """Cycles from the ramp end to the first end-of-phase-1 sample that stays in the band."""
+    times = np.array(CLOCK.p1_fall) - 0.1e-9
+    times = times[times >= RAMP]
+    inside = np.abs(curve(times) - final) <= 0.010
+    first = min(i for i in range(len(times) + 1) if inside[i:].all())
+    return 0.0 if first == 0 else (times[first] - RAMP) / PERIOD
+
+
 def startup_record(folder, cm1, cm2, drop=()):
     time = np.arange(0, LENGTH, 0.5e-9)
-    clock = Clock(48, PERIOD, start=RAMP + 0.3e-9)
+    clock = CLOCK
     points = np.array(clock.points("p1", VDD))
     columns = {"time": time, "p1": np.interp(time, points[:, 0], points[:, 1]), "cm1": cm1(time), "cm2": cm2(time)}
     for name in drop:
@@ -41,7 +53,10 @@ def startup_record(folder, cm1, cm2, drop=()):
 def test_slower_loop_counts(tmp_path, first, second):
     startup_record(tmp_path, approach(0.60, first), approach(0.65, second))
     values = figures(run_script("startup_cycles.py", tmp_path, RAMP))
-    assert values["cm_settle_cycles"][0] == pytest.approx(3.7, abs=0.01)
+    slower = approach(0.60, first) if first > second else approach(0.65, second)
+    expected = sampled_cycles(slower, 0.60 if first > second else 0.65)
+    assert 3.7 <= expected < 4.7
+    assert values["cm_settle_cycles"][0] == pytest.approx(expected, abs=0.005)
     assert values["cm1_final_v"][0] == pytest.approx(0.60, abs=1e-6)
     assert values["cm2_final_v"][0] == pytest.approx(0.65, abs=1e-6)
 
@@ -49,7 +64,7 @@ def test_slower_loop_counts(tmp_path, first, second):
 def test_ramp_end_from_environment(tmp_path):
     startup_record(tmp_path, approach(0.60, 2.5), approach(0.60, 1.0))
     values = figures(run_script("startup_cycles.py", tmp_path, env={"RAMP_END": "1e-7"}))
-    assert values["cm_settle_cycles"][0] == pytest.approx(2.5, abs=0.01)
+    assert values["cm_settle_cycles"][0] == pytest.approx(sampled_cycles(approach(0.60, 2.5), 0.60), abs=0.005)
 
 
 def test_final_from_last_share(tmp_path):
@@ -61,7 +76,8 @@ def test_final_from_last_share(tmp_path):
     values = figures(run_script("startup_cycles.py", tmp_path, RAMP))
     settled = 4.5e-6 - 2e-6 * 0.010 / 0.012
     assert values["cm1_final_v"][0] == pytest.approx(0.6, abs=1e-6)
-    assert values["cm_settle_cycles"][0] == pytest.approx((settled - RAMP) / PERIOD, abs=0.01)
+    assert values["cm_settle_cycles"][0] == pytest.approx(sampled_cycles(tail, 0.6), abs=0.005)
+    assert 0 <= values["cm_settle_cycles"][0] - (settled - RAMP) / PERIOD < 1
 
 
 def test_settled_during_ramp(tmp_path):

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -500 -540 0 0 {name=p2 lab=outn}
 C {devices/opin.sym} -480 -520 0 0 {name=p3 lab=cmfb}
 C {devices/ipin.sym} -500 -500 0 0 {name=p4 lab=vocm}
 C {devices/ipin.sym} -500 -480 0 0 {name=p5 lab=vbref}
+C {devices/ipin.sym} -500 -470 0 0 {name=p12 lab=por}
 C {devices/ipin.sym} -500 -460 0 0 {name=p6 lab=p1}
 C {devices/ipin.sym} -500 -440 0 0 {name=p7 lab=p1b}
 C {devices/ipin.sym} -500 -420 0 0 {name=p8 lab=p2}
@@ -268,3 +269,47 @@ C {devices/lab_pin.sym} 1330 600 0 0 {name=l152 lab=p1b}
 C {devices/lab_pin.sym} 1370 630 0 1 {name=l153 lab=cmfb}
 C {devices/lab_pin.sym} 1370 600 0 1 {name=l154 lab=vdd}
 T {CS to cmfb, p1, minimum gate} 1200 650 0 0 0.2 0.2 {}
+T {power-on reset: outputs to vocm and cmfb to vbref, so CC and CS start charged to vocm - vbref} 0 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNRSTP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l901 lab=outp}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l902 lab=por}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l903 lab=vocm}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l904 lab=vss}
+T {reset only, holds the OTA output} 60 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPRSTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l905 lab=outp}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l906 lab=porb}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l907 lab=vocm}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l908 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNRSTN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l909 lab=outn}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l910 lab=por}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l911 lab=vocm}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l912 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=MPRSTN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l913 lab=outn}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l914 lab=porb}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l915 lab=vocm}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l916 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=MNRSTC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l917 lab=cmfb}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l918 lab=por}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l919 lab=vbref}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l920 lab=vss}
+T {reset only, gate node} 660 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPRSTC L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l921 lab=cmfb}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l922 lab=porb}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l923 lab=vbref}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l924 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=MPORB_P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l925 lab=vdd}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l926 lab=por}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l927 lab=porb}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l928 lab=vdd}
+T {local inverter for porb} 960 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MPORB_N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l929 lab=porb}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l930 lab=por}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l931 lab=vss}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l932 lab=vss}
