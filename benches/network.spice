@@ -5,8 +5,10 @@
 * be opened by Tian's double injection: a series voltage source and a shunt
 * current source at each OTA input (vinj*, iinj*) and each cmfb input (vcminj*,
 * icminj*). Every injection is AC 0 until a bench sets one. With the clock held, the summing nodes, the
-* outputs and cmfb have no DC path, so 1 GH inductors hold them at the voltages
-* of bench sources (vhold*), which a short transient sets.
+* outputs and cmfb have no DC path, so inductors hold them at the voltages of
+* bench sources (vhold*), which a short transient sets. They are 10 H in that
+* transient, since 1 GH against a femtosecond step stalls the first step, and
+* the benches raise them to 1 GH before the operating point.
 
 .param tper = {1/10.24e6}
 .param vcm  = 0.6
@@ -63,13 +65,13 @@ vholdx2p hx2p 0 {vcm}
 vholdx2n hx2n 0 {vcm}
 vholdc1  hc1 0 0.7
 vholdc2  hc2 0 0.7
-lholds1p hs1p s1p 1e9
-lholds1n hs1n s1n 1e9
-lholds2p hs2p s2p 1e9
-lholds2n hs2n s2n 1e9
-lholdx1p hx1p x1p 1e9
-lholdx1n hx1n x1n 1e9
-lholdx2p hx2p x2p 1e9
-lholdx2n hx2n x2n 1e9
-lholdc1  hc1 c1 1e9
-lholdc2  hc2 c2 1e9
+lholds1p hs1p s1p 10
+lholds1n hs1n s1n 10
+lholds2p hs2p s2p 10
+lholds2n hs2n s2n 10
+lholdx1p hx1p x1p 10
+lholdx1n hx1n x1n 10
+lholdx2p hx2p x2p 10
+lholdx2n hx2n x2n 10
+lholdc1  hc1 c1 10
+lholdc2  hc2 c2 10

@@ -9,7 +9,9 @@
 
 .include network.spice
 
-.options method=gear
+* A 1 Tohm shunt on every node carries the first transient step at ss, where
+* the floating bodies and summing nodes otherwise stall it at t = 0.
+.options method=gear rshunt=1e12
 .save all
 
 .control
@@ -18,6 +20,9 @@ set wr_vecnames
 let tper = 1 / 10.24e6
 let settled = 29
 tran 0.5n 3.05u
+foreach node s1p s1n s2p s2n x1p x1n x2p x2n c1 c2
+  alter lhold$node = 1e9
+end
 let vsupply = vecmax(v(vdd))
 set vsupply = "$&vsupply"
 
