@@ -63,10 +63,10 @@ switch-sweep: netlist
 	cat doc/switch_ron.txt
 
 pulse-shift: netlist
-	signoff sim signoff/natif.toml pulse --corner tt --at pshift=0,48.828125e-9
+	signoff sim signoff/natif.toml pulse --corner tt --at pshift=0,48.828125e-9 --out build/pulse-shift
 
 fast-clock: netlist
-	signoff sim signoff/natif.toml pulse settle --corner ss_hot,ss_cold --at fclk=20.48e6
+	signoff sim signoff/natif.toml pulse settle --corner ss_hot,ss_cold --at fclk=20.48e6 --out build/fast-clock
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@
 .param pamp   = 0.4
 .param pshift = 0
 .param vcm    = 0.6
-.param ton    = {20.75*tper + pshift}
+.param ton    = {20.75*tper}
 
 * Supply, reference current, clock
 vdd   vdd 0 {vdd}
@@ -20,8 +20,8 @@ vclk  clk_src 0 pulse(0 {vdd} 0 200p 200p {tper/2 - 200p} {tper})
 rclk  clk_src clk 50
 
 * Differential one-period pulse through 1 kohm, edges in mid-phase 2
-vinp  srcp 0 pulse({vcm} {vcm + pamp/2} {ton} 1n 1n {tper - 1n} {1000*tper})
-vinn  srcn 0 pulse({vcm} {vcm - pamp/2} {ton} 1n 1n {tper - 1n} {1000*tper})
+vinp  srcp 0 pulse({vcm} {vcm + pamp/2} {ton + pshift} 1n 1n {tper - 1n} {1000*tper})
+vinn  srcn 0 pulse({vcm} {vcm - pamp/2} {ton + pshift} 1n 1n {tper - 1n} {1000*tper})
 rinp  srcp inp 1k
 rinn  srcn inn 1k
 

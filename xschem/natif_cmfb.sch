@@ -270,18 +270,18 @@ C {devices/lab_pin.sym} 1370 630 0 1 {name=l153 lab=cmfb}
 C {devices/lab_pin.sym} 1370 600 0 1 {name=l154 lab=vdd}
 T {CS to cmfb, p1, minimum gate} 1200 650 0 0 0.2 0.2 {}
 T {power-on reset: outputs to vocm and cmfb to vbref, so CC and CS start charged to vocm - vbref} 0 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNRSTP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNRSTP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l901 lab=outp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l902 lab=por}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l903 lab=vocm}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l904 lab=vss}
-T {reset only, holds the OTA output} 60 890 0 0 0.2 0.2 {}
+T {8 um, holds the OTA output at vocm against the start-up imbalance} 60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPRSTP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l905 lab=outp}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l906 lab=porb}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l907 lab=vocm}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l908 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNRSTN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNRSTN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l909 lab=outn}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l910 lab=por}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l911 lab=vocm}

@@ -41,12 +41,13 @@ cp2e p2e 0 0.2p
 * ==============================================================================
 xbias iref p1 vbp vbpc vbnc vbn vbref vicm vocm por vddb vss natif_bias
 
-* gates of two OTAs and two CMFBs
-cvbn   vbn   0 1p
-cvbp   vbp   0 1p
-cvbnc  vbnc  0 0.3p
-cvbpc  vbpc  0 0.3p
-cvbref vbref 0 0.3p
+* Gates of two OTAs and two CMFBs at 5.6 fF/um2 of channel (two thirds of Cox).
+* vbref carries both cmfb nodes, which the reset ties to it while por is high.
+cvbn   vbn   0 3.3p
+cvbp   vbp   0 6.5p
+cvbnc  vbnc  0 3.3p
+cvbpc  vbpc  0 1.7p
+cvbref vbref 0 1.3p
 cpor   por   0 0.3p
 
 * One OTA sink, source and input finger at the OTA's densities. They report
