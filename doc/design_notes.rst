@@ -1,0 +1,210 @@
+===================
+NATIF design notes
+===================
+
+Each note records a failure met while designing, with its cause and the fix.
+Figures name the run that produced them.
+
+1. Capacitor arrays and switches
+================================
+
+1.1 Source-plate switches too slow at high signal
+-------------------------------------------------
+
+The first transmission gate for CB (nfet_01v8_lvt 16 um, pfet_01v8 32 um)
+gave a time constant of 2.6 ns with the 1 pF branch at 0.85 V, ss, 1.62 V,
+-40 C (``make switch-sweep``, schematic). Near mid-rail at low supply and
+cold both halves of the gate are close to threshold, the nfet from body
+effect and the pfet from its high threshold at ss. The gates were widened
+to 24/48 um for CB, 12/24 um for CA and 8/16 um for CIN and CD, which gives
+1.7, 1.4 and 1.1 ns.
+
+2. Leaf cells
+=============
+
+2.1 OTA gain short at the first bias densities
+----------------------------------------------
+
+With the folding sinks at 5 uA/um and the PMOS sources at 2.5 uA/um (L = 1),
+a device held 0.3 V from its rail was barely saturated and the OTA gain was
+51 to 56 dB (``benches/blocks/ota_loop.sp``, schematic). The sinks now run
+at 1.25 uA/um and the sources, cascodes and tail at 0.83 uA/um, and
+natif_bias was resized to the same densities and finger widths. The NMOS
+cascode also moved from L = 0.5 to L = 1, because with only vocm - 0.3 V
+across it the gain stopped at 64.5 dB at ss_hot. The gain is now 66.6 dB or
+more in every network at every corner (loop bench).
+
+2.2 Finger width moves the gain
+-------------------------------
+
+With the L = 1 cascodes, 4 um fingers lost 1 to 2.5 dB of gain against
+8 to 16 um fingers, because the kit's model bins change at 5, 7 and 100 um.
+Every replica in natif_bias uses the finger width of the device it biases.
+
+2.3 Clock generator timing
+--------------------------
+
+The first cut had 0.65 ns of non-overlap with two delay stages, a p1/p1b
+skew of 206 ps from a weak stage feeding the complement driver, a 1.7 ns
+early-phase lead at ss from an L = 1 pull-up in the lead stage, and a
+0.396 ns edge at ss_cold once the 20 fF wire loads were added. Four delay
+stages of L = 0.75, a strong last lead stage, an L = 0.4 pull-up and wider
+output pull-ups brought every budget in (``benches/blocks/clkgen_timing.sp``
+at the four corners).
+
+2.4 vicm tail headroom
+----------------------
+
+A fixed vicm of 0.3 V from a resistor left the tail 0.12 V at ss_cold,
+because the pfet_01v8 source-gate voltage there is 1.2 V. vicm now comes
+from a replica of one input finger below a resistor drop, so it tracks the
+pfet threshold (0.14 V at ss_cold, 0.47 V at ff_cold), and its sink was
+moved to a low-density mirror that still sinks with vicm at 0.1 V.
+
+2.5 Reset release counted as a clock edge
+-----------------------------------------
+
+A NOR in the master stage of the reset counter left the master holding one
+after reset, so a release while p1 was high was counted as an edge. The
+master gate is now a NAND with the bias-good signal.
+
+3. Benches
+==========
+
+3.1 Transient ran twice in batch mode
+-------------------------------------
+
+A deck with a ``.tran`` card and a ``.control`` section that calls ``run``
+simulated twice under ``ngspice -b``, once for ``run`` and once more at the
+end of the batch. Every deck now ends its control section with ``quit``.
+
+3.2 Measures of the netlist are not vectors
+-------------------------------------------
+
+A ``.meas`` card in the netlist prints its result, but the control section
+cannot read it as a vector. Measures whose results are used again (supply
+current, held node voltages) are written as ``meas`` commands inside the
+control section.
+
+3.3 Settling stimulus at the wrong time
+---------------------------------------
+
+The first settle run stretched the phase 2 of the period that holds the
+square wave's edge. There x1 is near its peak and moves by 0.12 V, below the
+largest change of one period at 0.5 Vpp (0.153 V). The largest change of x1
+comes one period after the edge and that of x2 two periods before it, so
+the bench now runs twice with the stretch at period 81 and at period 78,
+with a square wave of 0.26 V differential. The deck prints the change of
+each output in its stretched phase (step1_v, step2_v).
+
+3.4 Switch injection counted as unsettled output
+------------------------------------------------
+
+The first margin script searched for the last exit from the 0.1% band up to
+the fall of p2 in the stretched phase. The charge is frozen at the fall of
+p2e, and the step that follows is the injection of the opening switches,
+which would have read as a settling time of the whole stretched phase. The
+search now ends at the fall of p2e in the stretched phase. An output that
+settles after the fall of p2e in an ordinary phase still reads a negative
+margin, because that time exceeds the window.
+
+3.5 Voltage injection reads a false common-mode loop
+---------------------------------------------------
+
+The first loop bench opened each loop with a series voltage source alone.
+At the cmfb input the impedances on both sides of the break are capacitive
+and of the same size, so the common-mode loop gain never fell below 0 dB and
+rose again towards 1 GHz (tt). The bench now uses Tian's double injection,
+a voltage and a current run at each break, which is exact for any
+impedances. It gives a common-mode margin of 85 to 93 degrees at tt.
+
+3.6 Held common mode off its operating point
+--------------------------------------------
+
+cmfb sampled in the short transient sits a few tens of millivolts off the
+point where the OTA's own common-mode current is zero, because of the
+refresh ripple, so the output holding inductors carried 24.6 uA at tt. Four
+Newton steps on each OTA's output inductor current now place the held cmfb
+voltage, and every inductor carries under 1 nA.
+
+3.7 First transient step stalls at ss
+-------------------------------------
+
+With 1 GH holding inductors the transient of the loop bench stopped at
+t = 0 with "timestep too small" at ss_hot and ss_cold, first on a floating
+body and then on a switch. The inductors are now 10 H during the transient,
+which holds no node over 3 us, and 1 GH from the operating point on. A
+1 Tohm shunt on every node of that deck carries the first step.
+
+3.8 Common mode read between sampling instants
+----------------------------------------------
+
+The common mode of the outputs jumps by 15 to 30 mV at every clock edge
+when the branch capacitors connect, so a continuous waveform never stays in
+a 10 mV band. The start-up script now reads each OTA's output common mode
+at the end of every phase 1, where the outputs are held and sampled.
+
+3.9 Start-up of the common mode
+-------------------------------
+
+The first whole-filter start-up took 16 cycles at tt against a limit of
+five. The outputs rose to the rail during the supply ramp and the summing
+nodes followed them through CF, as the review of the plan foresaw, and the
+weak references were pulled far off by the switched capacitors while the
+filter was held in reset (vicm to 1.13 V, vbref below ground). A reset of
+the CMFB (outputs to vocm, cmfb to vbref while por is high) was added. It
+then showed that the OTAs' common-mode imbalance during start-up pulls the
+unbuffered vocm down to 0.15 V, so the outputs leave reset far from vocm.
+With an ideal vocm in the same run the count was about 6 cycles.
+
+The bias was then reworked: vocm is driven by a flipped voltage follower
+that sinks the reset current, vbn, vbp and vbnc have their own 20 uA
+branches, vbref has 1.5 pF of decoupling, the vicm sink went from 5 to
+15 uA, and the CMFB's output reset switches were widened to 8 um. The worst
+of the three start-up runs at the four corners is now 3.8 cycles
+(``signoff sim signoff/natif.toml startup``, schematic), and the bias draws
+146 uA at tt. Failures met on the way:
+
+* A 2 kohm filter between iref and vbn made start-up later, because the
+  bench's 10 uA then had to charge the 3.7 pF of sink gates alone.
+* A boost device into iref, gated by bias-good, drove iref to 1.4 V and
+  drew 11 mA. It was dropped.
+* With vbn on its own branch, iref floated above the supply while vbnc was
+  still 0 V. A diode from iref into vbnc and a pull-up on vbnc while
+  bias-good is low now start the bias.
+* vbnc overshot to 1.7 V and drained for 400 ns through 30 kohm. Its
+  branch now runs at twice the current through half the resistance.
+* A plain NMOS follower on vocm cannot sink, so the outputs dragged vocm to
+  1.6 V at the end of the ramp. The flipped follower replaced it.
+* A flipped follower on vicm only sources its bias current, and the arrays
+  pulled vicm below ground. The tripled diode sink replaced it.
+
+The final output common mode still sits off vocm at the extreme corners
+(0.650 V at ss_hot, 0.534 V at ff_cold). No row depends on it, and the
+cause has not been found yet.
+
+4. Measurement known answers
+============================
+
+4.1 Q of the unprewarped ratios
+-------------------------------
+
+The review of the plan quotes Q = 5.31 for ratios with d = k/Q set in the S
+plane. The poles of those ratios, computed from the equations both from the
+roots in z and through the S plane, give Q = 5.325 with
+d = 0.063359. The fit's known-answer test uses 5.325.
+
+5. Planted faults
+=================
+
+5.1 A slip that the loop bench does not see
+-------------------------------------------
+
+The first planted fault tried on the loop bench, the shortest bench, wired
+the OTA's main folding sinks to cmfb instead of vbn, so that the CMFB drives
+the whole sink. The common-mode loop gain rose by only 2.5 dB and the
+common-mode margin fell from 85 to 78 degrees at tt (``signoff sim`` on a
+patched copy), which the 60 degree row does not catch. The common-mode loop
+is set by the CC and CS divider more than by the sink share. The first
+circuit fault is therefore a unit-count slip on CIN, caught by the gain row
+of the pulse bench.

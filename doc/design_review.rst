@@ -1,0 +1,151 @@
+=====================================
+NATIF design review of the plan
+=====================================
+
+The plan was reviewed against the specification before design work began,
+by working concrete cases through it by hand. The findings that held are
+listed below with their fix and the test or run that covers each one. Cases
+C1 onwards come from a second reading of the plan.
+
+1. Findings
+===========
+
+The table gives each failing case, its severity, the fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Setting d = k/Q in the S plane ignores the bandwidth compression of
+       the bilinear map. Those ratios give Q = 5.33 from the poles while a
+       fit through S reads 4.99.
+     - serious
+     - d prewarped to 0.06752. Units CIN = CD = 4, CB = 20, CF1 = 59,
+       CA = 8, CF2 = 27 give Q = 4.979 and f0 = 1.0010 MHz from the poles.
+       f0 and Q are always taken from s = fs ln z.
+     - ``tests/test_pulse_fit.py``: the fit on sequences from the
+       equations reads Q = 5.325 for the unprewarped ratios and 4.979 for
+       the design. The pulse bench at every corner.
+   * - R2
+     - The input is sampled at both phase ends, so a continuous tone sees
+       the (1 + z^-1/2) term (+0.31 dB at f0), and a pulse straddling a
+       sampling edge reads a wrong gain.
+     - moderate
+     - H(z) carries the input term, pulse edges sit in mid-phase, and the
+       gain is reported for a continuous input.
+     - ``tests/test_pulse_fit.py`` shifts a pulse by T/4 on the equations.
+       On transistors, ``make pulse-shift`` moves the pulse by T/2, from
+       mid-phase 2 to mid-phase 1, since a T/4 shift from mid-phase puts
+       both edges on a sampling edge.
+   * - R3
+     - OTA2 in phase 1 has about twice the beta/CL of OTA1 in phase 2, so
+       a margin budgeted on the slow network is low in the hold phase.
+     - serious
+     - Phase margin held at every corner in all four networks.
+     - The loop bench prints pm_deg and cm_pm_deg for each OTA in each
+       phase at every corner.
+   * - R4
+     - After power-up the summing nodes hold the ramp's charge and starve
+       the tail for more than five cycles.
+     - serious
+     - Power-on reset ties the summing nodes to vicm and shorts each OTA's
+       outputs until the bias is up and two clock periods more.
+     - The startup bench, with the ramp ending in each phase, at every
+       corner.
+   * - R5
+     - At 1.62 V a transmission gate near mid-rail conducts through its
+       nfet_01v8_lvt alone, so charge transfer slows at high signal.
+     - serious
+     - vocm fixed at 0.60 V. Source-plate switches sized at vocm + 0.25 V,
+       ss, 1.62 V, -40 C for a time constant under 2 ns.
+     - ``make switch-sweep``, recorded in ``doc/switch_ron.txt``. The thd
+       and settle benches at ss_cold.
+   * - R6
+     - With the clock held, the summing nodes, cmfb and the outputs have no
+       DC path, so .ac and .noise would run about a wrong operating point.
+     - serious
+     - 1 GH inductors hold those nodes at the voltages of a 3 us transient
+       at the same corner. The deck fails if an inductor carries over
+       100 nA.
+     - ``benches/static.sp`` (loop and noise benches) prints the worst
+       inductor current and the held node voltages in each phase.
+   * - R7
+     - The charge is frozen when p2e falls, up to 1 ns before p2, so a
+       margin taken to the fall of p2 is optimistic.
+     - moderate
+     - The integrating window runs from the rise of p2 to the fall of p2e.
+     - ``tests/test_settle_margin.py`` with an output that settles between
+       the p2e and p2 falls reads a negative margin. The settle bench.
+   * - R8
+     - A one-pole settling budget ignores the CF1 feedthrough and a slow
+       slew.
+     - moderate
+     - Two-pole budget with the feedthrough, gm at least 1.12 mS at ss_hot,
+       tail near 230 uA.
+     - The settle bench at every corner.
+   * - R9
+     - A .noise integral of the OTA to 5.12 MHz reads 3.6 to 4.6 times low,
+       because the sampled output sees the whole closed-loop bandwidth.
+     - moderate
+     - .noise integrated to 1 GHz in both held networks, kT/C shaped by
+       the loop, worst case at 85 C.
+     - ``tests/test_noise_estimate.py`` on an RC lowpass (analytic and
+       from ngspice) gives kT/C within 5%. The noise bench.
+   * - R10
+     - At 20.48 MHz the integrating window is about 20 ns, so the stretch
+       row measures amplifier speed as much as the capacitors.
+     - moderate
+     - The row stays a stretch row.
+     - The pulse bench at fclk = 20.48 MHz at every corner (stretch row
+       f0_fast_clock), and ``make fast-clock`` for the settle bench at the
+       same clock.
+   * - C1
+     - If the clock starts long after the supply (a slow oscillator), a
+       power-on reset that ends a fixed time after the bias releases the
+       filter before any common-mode refresh.
+     - serious
+     - natif_bias takes p1 and releases por only after two counted p1
+       periods with the bias up, so por stays high while the clock is
+       absent.
+     - The startup bench's third run starts the clock 10 us after the
+       ramp.
+
+2. Recorded runs
+================
+
+The runs below are outside CI and were made on the schematic with the
+make targets named. Their results are recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - ID
+     - Run
+     - Result
+   * - R2
+     - ``make pulse-shift`` (tt)
+     - Gain at centre 0.29560 dB with the pulse in mid-phase 2 and
+       0.29568 dB with it moved by T/2 into mid-phase 1, a difference of
+       0.0001 dB against the 0.02 dB allowed. f0 1.0004 MHz and Q 4.967 in
+       both.
+   * - R5
+     - ``make switch-sweep`` (ss_cold, ff_cold)
+     - Worst time constant at 0.85 V and ss_cold: 1.73 ns for CB, 1.40 ns for
+       CA, 1.07 ns for CIN and CD. At 0.35 and 0.6 V every branch is under
+       0.1 ns. Values in ``doc/switch_ron.txt``.
+   * - R10
+     - ``make fast-clock`` (ss_hot, ss_cold, 20.48 MHz)
+     - f0 1.9983 MHz at ss_hot and 1.9979 MHz at ss_cold, inside the
+       stretch row. The integrating window falls to 21.2 ns, and the settle
+       bench at that clock reads margins of -4.8 to 8.2 ns at ss_hot and
+       -5.4 to -1.2 ns at ss_cold, so at 20.48 MHz the OTAs do not settle
+       to 0.1% in every phase. The settle bench's stimulus is laid out for
+       10.24 MHz, so these margins are indicative only.
