@@ -11,7 +11,7 @@
 
 * A 1 Tohm shunt on every node carries the first transient step at ss, where
 * the floating bodies and summing nodes otherwise stall it at t = 0.
-.options method=gear rshunt=1e12
+.options method=gear maxord=2 rshunt=1e12 reltol=2e-3
 .save all
 
 .control

@@ -136,7 +136,17 @@ body and then on a switch. The inductors are now 10 H during the transient,
 which holds no node over 3 us, and 1 GH from the operating point on. A
 1 Tohm shunt on every node of that deck carries the first step.
 
-3.8 Common mode read between sampling instants
+3.8 Held-network transient stalls at ff_cold
+--------------------------------------------
+
+After the bias rework the 3 us transient of the loop bench stopped at
+1.4 us at ff_cold with "timestep too small" on an output, in CI's run. Gear
+integration of order 2 alone did not carry it. With reltol = 2e-3 in that
+deck alone it runs at all four corners (``signoff sim signoff/natif.toml
+loop noise``), and the Newton-held operating point still leaves under 1 nA
+in every inductor.
+
+3.9 Common mode read between sampling instants
 ----------------------------------------------
 
 The common mode of the outputs jumps by 15 to 30 mV at every clock edge
@@ -144,7 +154,7 @@ when the branch capacitors connect, so a continuous waveform never stays in
 a 10 mV band. The start-up script now reads each OTA's output common mode
 at the end of every phase 1, where the outputs are held and sampled.
 
-3.9 Start-up of the common mode
+3.10 Start-up of the common mode
 -------------------------------
 
 The first whole-filter start-up took 16 cycles at tt against a limit of

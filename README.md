@@ -23,19 +23,19 @@ The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
-| function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 1.0004 MHz | signoff sim pulse |
-| function: centre frequency | 0.99 to 1.01 MHz | 0.9996 MHz (ss_cold) | signoff sim pulse |
-| gain: gain at centre | -1 to +1 dB | +0.30 dB (ss_hot) | signoff sim pulse |
-| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -81.9 dBc (tt) | signoff sim thd |
-| thd_mismatch: five mismatch samples | at most -50 dBc | -81.7 dBc | signoff sim thd --samples 5 |
-| pm: OTA phase margin, four networks | at least 60 deg | 76.8 deg (ff_cold) | signoff sim loop |
-| cm_pm: common-mode loop margin | at least 60 deg | 81.5 deg (ss_cold) | signoff sim loop |
-| settling: margin in the integrating window | at least 0 ns | 19.7 ns (ss_hot) | signoff sim settle |
-| cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (tt) | signoff sim startup |
-| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 346 uVrms (ss_hot) | signoff sim noise |
-| idd: supply current at tt | at most 2.4 mA | 1.10 mA | signoff sim pulse |
-| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9979 MHz (ss_cold) | signoff sim pulse |
-| thd_stretch (stretch) | at most -60 dBc | -81.9 dBc (tt) | signoff sim thd |
+| function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 1.0004 MHz | CI sign-off run |
+| function: centre frequency | 0.99 to 1.01 MHz | 0.9996 MHz (ss_cold) | CI sign-off run |
+| gain: gain at centre | -1 to +1 dB | +0.30 dB (tt) | CI sign-off run |
+| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -82.0 dBc (tt) | CI sign-off run |
+| thd_mismatch: five mismatch samples at tt | at most -50 dBc | -81.6 dBc | CI sign-off run |
+| pm: OTA phase margin, four networks | at least 60 deg | 76.8 deg (ff_cold) | signoff sim loop, four corners |
+| cm_pm: common-mode loop margin | at least 60 deg | 78.5 deg (ss_cold) | signoff sim loop, four corners |
+| settling: margin in the integrating window | at least 0 ns | 18.5 ns (ss_cold) | CI sign-off run |
+| cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (tt) | CI sign-off run |
+| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 345 uVrms (ss_hot) | signoff sim noise, four corners |
+| idd: supply current at tt | at most 2.4 mA | 1.17 mA | CI sign-off run |
+| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9979 MHz (ss_cold) | CI sign-off run |
+| thd_stretch (stretch) | at most -60 dBc | -82.0 dBc (tt) | CI sign-off run |
 | f0, q, model_agreement | see the specification | not built | pending |
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints.
