@@ -10,7 +10,8 @@
 .include network.spice
 
 * A 1 Tohm shunt on every node carries the first transient step at ss, where
-* the floating bodies and summing nodes otherwise stall it at t = 0.
+* the floating bodies and summing nodes otherwise stall it at t = 0, and
+* reltol = 2e-3 carries the transient through 1.4 us at ff_cold.
 .options method=gear maxord=2 rshunt=1e12 reltol=2e-3
 .save all
 
