@@ -34,14 +34,24 @@ cascode also moved from L = 0.5 to L = 1, because with only vocm - 0.3 V
 across it the gain stopped at 64.5 dB at ss_hot. The gain is now 66.6 dB or
 more in every network at every corner (loop bench).
 
-2.2 Finger width moves the gain
+2.2 Slew rate just short of its budget
+-------------------------------------
+
+With the PMOS sources at half the tail current and a 500 uA supply budget,
+the OTA slews at 38.6 to 39.5 V/us per side at the ss corners into about
+3 pF, against the plan's 40 V/us (``benches/blocks/ota_settle.sp``). A
+245 uA tail reached 40.3 V/us but drew 503.6 uA, so the tail stays at
+240 uA. The settle bench, which includes the slewing, leaves at least
+18.5 ns of margin in the integrating window at every corner.
+
+2.3 Finger width moves the gain
 -------------------------------
 
 With the L = 1 cascodes, 4 um fingers lost 1 to 2.5 dB of gain against
 8 to 16 um fingers, because the kit's model bins change at 5, 7 and 100 um.
 Every replica in natif_bias uses the finger width of the device it biases.
 
-2.3 Clock generator timing
+2.4 Clock generator timing
 --------------------------
 
 The first cut had 0.65 ns of non-overlap with two delay stages, a p1/p1b
@@ -52,7 +62,7 @@ stages of L = 0.75, a strong last lead stage, an L = 0.4 pull-up and wider
 output pull-ups brought every budget in (``benches/blocks/clkgen_timing.sp``
 at the four corners).
 
-2.4 vicm tail headroom
+2.5 vicm tail headroom
 ----------------------
 
 A fixed vicm of 0.3 V from a resistor left the tail 0.12 V at ss_cold,
@@ -61,7 +71,7 @@ from a replica of one input finger below a resistor drop, so it tracks the
 pfet threshold (0.14 V at ss_cold, 0.47 V at ff_cold), and its sink was
 moved to a low-density mirror that still sinks with vicm at 0.1 V.
 
-2.5 Reset release counted as a clock edge
+2.6 Reset release counted as a clock edge
 -----------------------------------------
 
 A NOR in the master stage of the reset counter left the master holding one

@@ -19,7 +19,7 @@ NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF 
 
 ## 1. Results
 
-The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), from the schematic with estimated wire loads. They come from the run named in the last column.
+The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), from the schematic with estimated wire loads. They come from the run named in the last column, `.ci/run` on a clean clone, which runs `signoff run signoff/natif.toml`.
 
 | Row | Limit | Worst | Run |
 |---|---|---|---|
@@ -28,11 +28,11 @@ The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1
 | gain: gain at centre | -1 to +1 dB | +0.30 dB (tt) | CI sign-off run |
 | thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -82.0 dBc (tt) | CI sign-off run |
 | thd_mismatch: five mismatch samples at tt | at most -50 dBc | -81.6 dBc | CI sign-off run |
-| pm: OTA phase margin, four networks | at least 60 deg | 76.8 deg (ff_cold) | signoff sim loop, four corners |
-| cm_pm: common-mode loop margin | at least 60 deg | 78.5 deg (ss_cold) | signoff sim loop, four corners |
+| pm: OTA phase margin, four networks | at least 60 deg | 76.8 deg (ff_cold) | CI sign-off run |
+| cm_pm: common-mode loop margin | at least 60 deg | 78.5 deg (ss_cold) | CI sign-off run |
 | settling: margin in the integrating window | at least 0 ns | 18.5 ns (ss_cold) | CI sign-off run |
 | cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (tt) | CI sign-off run |
-| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 345 uVrms (ss_hot) | signoff sim noise, four corners |
+| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 345 uVrms (ss_hot) | CI sign-off run |
 | idd: supply current at tt | at most 2.4 mA | 1.17 mA | CI sign-off run |
 | f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9979 MHz (ss_cold) | CI sign-off run |
 | thd_stretch (stretch) | at most -60 dBc | -82.0 dBc (tt) | CI sign-off run |
@@ -63,14 +63,14 @@ Each bench is a plain ngspice deck under `benches/`, and the Python scripts unde
 
 | Bench | Deck and script | Figures | Run time |
 |---|---|---|---|
-| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 170 s (140 s at 20.48 MHz) |
-| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, vout_vpp | 250 s |
-| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2 | 230 s |
-| startup | `benches/startup.sp`, `scripts/startup_cycles.py` | cm_settle_cycles for three power-ups | 170 s at tt |
-| loop | `benches/static.sp` with `benches/network.spice` | pm_deg and cm_pm_deg for each OTA in each phase | 70 s |
-| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 70 s |
+| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 153 s |
+| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, vout_vpp | 217 s |
+| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2 | 199 s |
+| startup | `benches/startup.sp`, `scripts/startup_cycles.py` | cm_settle_cycles for three power-ups | 147 s |
+| loop | `benches/static.sp` with `benches/network.spice` | pm_deg and cm_pm_deg for each OTA in each phase | 46 s |
+| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 43 s |
 
-The times were read from one `signoff sim` run with five benches in parallel on eight cores, so a lone run is somewhat faster. The loop and noise benches run the same deck: a 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz.
+The times are those of the ss_hot runs in CI's sign-off, with eight runs in parallel on eight cores, so a lone run is somewhat faster. The loop and noise benches run the same deck: a 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz.
 
 ## 4. Files
 
