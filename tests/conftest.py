@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -111,6 +112,22 @@ def write_pwl(path, signals, grid=()):
 # ------------------------------------------------------------------------------
 # Running the scripts
 # ------------------------------------------------------------------------------
+
+def run_case(name, folder):
+    """Run the deck tests/cases/NAME.sp with ngspice in folder, one thread."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    subprocess.run([ngspice, "-b", str(CASES / f"{name}.sp")], cwd=folder, env=environment,
+                   check=True, capture_output=True, timeout=60)
+
+
+def damage_cell(path, line, column, text):
+    """Replace one cell of a table file, counting lines and columns from 0."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace(lines[line].split()[column], text, 1)
+    path.write_text("\n".join(lines) + "\n")
+
 
 def run_script(name, *arguments, env=None):
     environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "RAMP_"))}

@@ -3,16 +3,14 @@
 # ==============================================================================
 
 import math
-import os
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 import biquad
 import noise_estimate
-from conftest import CASES, assert_fails, figures, run_script, write_table
+from conftest import CASES, assert_fails, figures, run_case, run_script, write_table
 
 # Differential kT/C of the design ratios at 300 K
 KTC_300K = 158.647
@@ -113,11 +111,7 @@ def test_rc_analytic():
 
 
 def test_rc_ngspice(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    subprocess.run([ngspice, "-b", str(CASES / "rc_noise.sp")], cwd=tmp_path, env=environment,
-                   check=True, capture_output=True, timeout=60)
+    run_case("rc_noise", tmp_path)
     spectrum = tmp_path / "rc_noise.txt"
     variance = noise_estimate.ota_variance([spectrum])
     assert variance == pytest.approx(biquad.BOLTZMANN * KELVIN / CAPACITANCE, rel=0.05)

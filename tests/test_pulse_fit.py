@@ -10,7 +10,7 @@ import pytest
 import biquad
 import pulse_fit
 import waveform
-from conftest import FS, Clock, assert_fails, figures, held_output, run_script, write_pwl
+from conftest import FS, Clock, assert_fails, damage_cell, figures, held_output, run_script, write_pwl
 
 SETTLING = 20
 PERIODS  = 170
@@ -132,18 +132,12 @@ def test_no_run_folder():
 
 
 def test_garbled_cell(tmp_path):
-    path = pulse_record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace(lines[40].split()[2], "1.2.3e-3", 1)
-    path.write_text("\n".join(lines) + "\n")
+    damage_cell(pulse_record(tmp_path), 40, 2, "1.2.3e-3")
     assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "line 41")
 
 
 def test_nan_cell(tmp_path):
-    path = pulse_record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[50] = lines[50].replace(lines[50].split()[1], "nan", 1)
-    path.write_text("\n".join(lines) + "\n")
+    damage_cell(pulse_record(tmp_path), 50, 1, "nan")
     assert_fails(run_script("pulse_fit.py", tmp_path), "pulse.txt", "NaN")
 
 

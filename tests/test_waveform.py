@@ -2,15 +2,12 @@
 # test_waveform.py               wrdata reader, edges and band exits
 # ==============================================================================
 
-import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 import waveform
-from conftest import CASES, write_table
+from conftest import run_case, write_table
 from waveform import MeasurementError
 
 PERIOD = 97.65625e-9
@@ -21,11 +18,7 @@ PERIOD = 97.65625e-9
 # ------------------------------------------------------------------------------
 
 def test_ngspice_clock(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    subprocess.run([ngspice, "-b", str(CASES / "rc_clock.sp")], cwd=tmp_path, env=environment,
-                   check=True, capture_output=True, timeout=60)
+    run_case("rc_clock", tmp_path)
     table = waveform.read_table(tmp_path / "rc_clock.txt", ("clk", "out", "vdiff"))
 
     level = waveform.clock_level(table, ("clk",))
