@@ -8,11 +8,13 @@ PYTHON   ?= python3
 
 CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1
 
 BENCH    ?= pulse
 CORNER   ?= tt
 
-.PHONY: all netlist arrays sim test signoff blocks switch-sweep pulse-shift fast-clock clean
+.PHONY: all netlist arrays layout sim test signoff blocks crossings switch-sweep pulse-shift fast-clock clean
 
 all: netlist
 
@@ -33,6 +35,21 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
+
+# Magic exits 0 after a Tcl error, so the log is searched too.
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	@! grep -n -i -E '^error|invalid command|can.t read|expected' $(@D)/$*.log || { rm -f $@; exit 1; }
+	@test -f $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
@@ -51,10 +68,27 @@ signoff: netlist
 
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_cold_rchigh
+comma := ,
+space := $(subst ,, )
 
 blocks: netlist
 	@for deck in $(BLOCK_DECKS); do for corner in $(BLOCK_CORNERS); do \
 	    echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || exit 1; done; done
+
+# Every block deck and the filter's pulse, loop and startup benches at the
+# crossings. Failures are recorded too, and fail the target at the end.
+crossings: netlist
+	@mkdir -p build
+	@{ echo "Crossing corners, written by make crossings"; status=0; \
+	  for corner in $(CROSSINGS); do for deck in $(BLOCK_DECKS); do \
+	      echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || { echo "FAILED"; status=1; }; \
+	  done; done; \
+	  echo "== filter benches"; \
+	  signoff sim benches/crossings.toml pulse loop startup --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	      --out build/crossings || { echo "FAILED"; status=1; }; \
+	  echo "exit $$status"; } 2>&1 | tee doc/crossings.txt
+	@tail -n 1 doc/crossings.txt | grep -q '^exit 0$$'
 
 switch-sweep: netlist
 	{ echo "Source-plate switch time constants (ns), written by make switch-sweep"; \

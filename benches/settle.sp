@@ -52,6 +52,15 @@ cloadn outn 0 1p
 .meas tran step1_v   param='x1p_end - x1n_end - x1p_start + x1n_start'
 .meas tran step2_v   param='x2p_end - x2n_end - x2p_start + x2n_start'
 
+* Movement of each output in the phase 1 after the stretched phase, from the
+* end of phase 2 to the end of phase 1, where the next stage samples it
+.meas tran x1p_held  find v(outp)     at={(nstretch + 1.5)*tper + stretch - 3n}
+.meas tran x1n_held  find v(outn)     at={(nstretch + 1.5)*tper + stretch - 3n}
+.meas tran x2p_held  find v(xdut.lpp) at={(nstretch + 1.5)*tper + stretch - 3n}
+.meas tran x2n_held  find v(xdut.lpn) at={(nstretch + 1.5)*tper + stretch - 3n}
+.meas tran hold1_mv  param='1000*abs(x1p_held - x1n_held - x1p_end + x1n_end)'
+.meas tran hold2_mv  param='1000*abs(x2p_held - x2n_held - x2p_end + x2n_end)'
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -93,6 +93,7 @@ foreach phase 1 2
     set voltage_run = "$curplot"
     let va = (v(a{$ota}p) - v(a{$ota}n)) / 2
     let ia = (i(vinj{$ota}p) - i(vinj{$ota}n)) / 2
+    let ota_gain = (v(x{$ota}p) - v(x{$ota}n)) / (v(a{$ota}p) - v(a{$ota}n))
     let vca = v(c{$ota}o)
     let ica = i(vcminj$ota)
     alter vinj{$ota}p acmag=0
@@ -116,7 +117,9 @@ foreach phase 1 2
     let phase_deg = 180 / pi * cph(loopgain)
     meas ac ugf when gain_db = 0 fall = 1
     meas ac phase_ugf find phase_deg when gain_db = 0 fall = 1
-    let dc_gain_db = gain_db[0]
+    let loop_gain_db = gain_db[0]
+    let ota_gain = {$voltage_run}.ota_gain
+    let ota_gain_db = db(ota_gain[0])
     let pm_deg = 180 + phase_ugf
     let ugf_mhz = ugf / 1e6
 
@@ -133,7 +136,7 @@ foreach phase 1 2
     let cm_pm_deg = 180 + cm_phase_ugf
     let cm_ugf_mhz = cm_ugf / 1e6
     echo "ota$ota phase$phase"
-    print dc_gain_db ugf_mhz pm_deg cm_dc_gain_db cm_ugf_mhz cm_pm_deg
+    print loop_gain_db ota_gain_db ugf_mhz pm_deg cm_dc_gain_db cm_ugf_mhz cm_pm_deg
   end
 
   * output noise of the held network, for the noise estimate

@@ -3,29 +3,46 @@
 # block_sim.sh                   Runs one block deck at one corner
 # ==============================================================================
 # Usage: scripts/block_sim.sh DECK CORNER
-# Corners: tt ss_hot ss_cold ff_cold, as in the sign-off limits.
+# Corners: tt ss_hot ss_cold ff_cold as locked, and the crossings ss_cold_hv
+# ff_hot_lv ss_cold_rclow ff_cold_rchigh of signoff/crossings.toml.
 set -euo pipefail
 
 deck=$(realpath "$1")
 corner=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
-lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
+models=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 
+# corner          process vdd  temp res  cap
 case $corner in
-    tt)      process=tt vdd=1.8  temp=27 ;;
-    ss_hot)  process=ss vdd=1.62 temp=85 ;;
-    ss_cold) process=ss vdd=1.62 temp=-40 ;;
-    ff_cold) process=ff vdd=1.98 temp=-40 ;;
+    tt)             set -- tt 1.8  27  nom  nom ;;
+    ss_hot)         set -- ss 1.62 85  high high ;;
+    ss_cold)        set -- ss 1.62 -40 high high ;;
+    ff_cold)        set -- ff 1.98 -40 low  low ;;
+    ss_cold_hv)     set -- ss 1.98 -40 high high ;;
+    ff_hot_lv)      set -- ff 1.62 85  low  low ;;
+    ss_cold_rclow)  set -- ss 1.62 -40 low  low ;;
+    ff_cold_rchigh) set -- ff 1.98 -40 high high ;;
     *) echo "block_sim.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
+process=$1 vdd=$2 temp=$3 res=$4 cap=$5
+rescap=res_${res/nom/typical}__cap_${cap/nom/typical}
 
 run=$root/build/blocks/$(basename "$deck" .sp)/$corner
 mkdir -p "$run"
-cat > "$run/corner.spice" <<END
-.lib $lib $process
-.temp $temp
-.param vdd=$vdd
-END
+
+# The kit's corner library, with the passives chosen apart from the transistors
+{
+    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    for file in continuous/parameters_fet_$process continuous/parameters_res_$res continuous/parameters_cap_$cap \
+                continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+                continuous/models_resistors continuous/models_capacitors corners/$process \
+                corners/$process/specialized_cells rescap/$rescap rescap/${rescap}__lin; do
+        echo ".include $models/$file.spice"
+    done
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+} > "$run/corner.spice"
+
 # Leaf netlists with xschem's commented top subcircuit restored
 for netlist in "$root"/build/netlist/*.spice; do
     sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$netlist"

@@ -71,10 +71,6 @@ C {devices/lab_pin.sym} 1150 -330 0 0 {name=l23 lab=nb_top}
 C {devices/lab_pin.sym} 1150 -270 0 0 {name=l24 lab=nb_bottom}
 T {CS half, 1 Cu} 1130 -230 0 0 0.15 0.15 {}
 
-T {wire-load estimate} 1300 -400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -300 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -330 0 0 {name=l25 lab=cmfb}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=l26 lab=vss}
 
 T {Every switch is a minimum transmission gate. CS settles in well under 1 ns, and small gates keep the charge injection into cmfb low.} 0 -160 0 0 0.2 0.2 {}
 

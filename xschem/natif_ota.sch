@@ -108,29 +108,3 @@ C {devices/lab_pin.sym} 720 70 0 1 {name=l49 lab=foldp}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l50 lab=cmfb}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l52 lab=vss}
-
-T {wire-load estimates} -700 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} -700 350 0 0 {name=C1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -700 320 0 0 {name=l53 lab=outp}
-C {devices/lab_pin.sym} -700 380 0 0 {name=l54 lab=vss}
-C {devices/capa.sym} -550 350 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -550 320 0 0 {name=l55 lab=outn}
-C {devices/lab_pin.sym} -550 380 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} -400 350 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -400 320 0 0 {name=l57 lab=foldp}
-C {devices/lab_pin.sym} -400 380 0 0 {name=l58 lab=vss}
-C {devices/capa.sym} -250 350 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -250 320 0 0 {name=l59 lab=foldn}
-C {devices/lab_pin.sym} -250 380 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} -100 350 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -100 320 0 0 {name=l61 lab=tail}
-C {devices/lab_pin.sym} -100 380 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 50 350 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 50 320 0 0 {name=l63 lab=inp}
-C {devices/lab_pin.sym} 50 380 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 200 350 0 0 {name=C7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 320 0 0 {name=l65 lab=inn}
-C {devices/lab_pin.sym} 200 380 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 350 350 0 0 {name=C8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 350 320 0 0 {name=l67 lab=cmfb}
-C {devices/lab_pin.sym} 350 380 0 0 {name=l68 lab=vss}

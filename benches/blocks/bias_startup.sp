@@ -69,6 +69,7 @@ vfin fin 0 0.3
 set num_threads=1
 save v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbref) v(vicm) v(vocm) v(por) v(iref)
 + v(xbias.good) v(vdd) v(sd) v(pd) v(tl) i(vmb) i(vsnk) i(vsrc)
++ v(xbias.xg) v(xbias.xr)
 
 * clock running from the end of the ramp
 let tstop = 3u
@@ -88,6 +89,8 @@ meas tran vsource avg v(pd)    from=$&tend to=$&tstop
 meas tran isource avg i(vsrc)  from=$&tend to=$&tstop
 meas tran vtail   avg v(tl)    from=$&tend to=$&tstop
 meas tran vddend  avg v(vdd)   from=$&tend to=$&tstop
+meas tran vxg     avg v(xbias.xg) from=$&tend to=$&tstop
+meas tran vxr     avg v(xbias.xr) from=$&tend to=$&tstop
 meas tran iref_peak_v max v(iref)
 meas tran tgood   when v(xbias.good)=$&vmid rise=1
 meas tran tpor    when v(por)=$&vmid fall=1
@@ -102,6 +105,9 @@ let tail_v         = vddend - vtail
 let good_ns        = tgood*1e9
 let por_release_ns = (tpor - tramp)*1e9
 let por_periods    = (tpor - tgood)/tper
+let vocm_source_v  = vddend - vxg
+let vocm_cascode_v = vxg - vxr
+let vocm_headroom_v = vddend - vxr
 echo ibias_ua = $&ibias_ua
 echo sink_drain_v = $&sink_drain_v
 echo sink_ua = $&sink_ua
@@ -111,6 +117,9 @@ echo tail_v = $&tail_v
 echo good_ns = $&good_ns
 echo por_release_ns = $&por_release_ns
 echo por_periods = $&por_periods
+echo vocm_source_v = $&vocm_source_v
+echo vocm_cascode_v = $&vocm_cascode_v
+echo vocm_headroom_v = $&vocm_headroom_v
 
 * clock held off for 10 us after the ramp
 alterparam tclk = 10u
@@ -122,6 +131,20 @@ meas tran por_hold_min_v min v(por) from=$&tramp to=$&thold
 meas tran tpor_late when v(por)=$&vmid fall=1
 let por_release_late_ns = (tpor_late - tramp)*1e9
 echo por_release_late_ns = $&por_release_late_ns
+
+* vocm at both ends of the supply range
+alterparam tclk = 0
+alterparam vdd = 1.62
+reset
+tran 0.5n 3u uic
+meas tran vocm_low_v avg v(vocm) from=2.9u to=3u
+set vocm_low = $&vocm_low_v
+alterparam vdd = 1.98
+reset
+tran 0.5n 3u uic
+meas tran vocm_high_v avg v(vocm) from=2.9u to=3u
+let vocm_supply_mv = 1000*(vocm_high_v - $vocm_low)
+echo vocm_supply_mv = $&vocm_supply_mv
 .endc
 
 .end
