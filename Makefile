@@ -40,6 +40,7 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
+build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
 
 # Magic exits 0 after a Tcl error, so the log is searched too.

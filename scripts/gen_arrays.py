@@ -266,13 +266,15 @@ def sweep_deck(path):
                   f"xn{role} b{role} vdd c{role} 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={n_width} nf={n_fingers}",
                   f"xp{role} c{role} 0 b{role} vdd sky130_fd_pr__pfet_01v8 L=0.15 W={p_width} nf={p_fingers}",
                   f"vtest{role} c{role} a 1m"]
-    lines += ["", ".control", "set num_threads=1", "dc vsig 0.3 1.3 0.01"]
+    # vocm spans 0.47 to 0.67 V over the corners and crossings, so the outputs
+    # reach 0.22 to 0.92 V at 0.5 Vpp differential.
+    lines += ["", ".control", "set num_threads=1", "dc vsig 0.2 1.3 0.01"]
     for role in GATES:
         capacitance = units[role] * UNIT_FF * 1e-15
         lines += [f"let r{role.lower()} = 1m / abs(vsense{role}#branch)",
                   f"let tau{role.lower()} = r{role.lower()} * {capacitance:.4g} * 1e9"]
-    for level, name in ((0.35, "low"), (0.6, "mid"), (0.85, "high")):
-        index = round((level - 0.3) / 0.01)
+    for level, name in ((0.22, "low"), (0.6, "mid"), (0.85, "high"), (0.92, "top")):
+        index = round((level - 0.2) / 0.01)
         for role in GATES:
             lines.append(f"let c{role.lower()}_{name}_ns = tau{role.lower()}[{index}]")
         lines.append("print " + " ".join(f"c{role.lower()}_{name}_ns" for role in GATES))
