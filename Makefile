@@ -5,6 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -14,7 +15,7 @@ DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1
 BENCH    ?= pulse
 CORNER   ?= tt
 
-.PHONY: all netlist arrays layout sim test signoff blocks crossings switch-sweep pulse-shift fast-clock clean
+.PHONY: all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock clean
 
 all: netlist
 
@@ -42,6 +43,10 @@ layout: $(DRAWN:%=build/layout/%.mag)
 
 build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
+
+# KLayout's Python module draws the committed picture of the layout
+layout-png: build/layout/natif_int1.mag
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_int1.gds doc/natif_int1_layout.png 1000
 
 # Magic exits 0 after a Tcl error, so the log is searched too.
 build/layout/%.mag: layout/%.tcl

@@ -4,8 +4,8 @@
 * ==============================================================================
 * Every node starts at 0 V, and the clock swings to the supply as it ramps.
 * Runs: a 100 ns ramp that ends in phase 1, one that ends in phase 2, one with
-* the clock starting 10 us after the ramp, and a 20 us ramp. Cycles are
-* counted from the end of the ramp, or from the first clock edge where the
+* the clock starting 10 us after the ramp, and at 1.62 V a 20 us ramp. Cycles
+* are counted from the end of the ramp, or from the first clock edge where the
 * clock starts late, since nothing can settle before it runs.
 
 .include ../spice/natif_filter.spice
@@ -32,22 +32,32 @@ xdut  inp inn outp outn clk iref vdd 0 natif_filter
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* xint1 is the extracted integrator, whose inner nets are flattened
+* (xota/tail becomes xota_tail); xint2 keeps the schematic's hierarchy.
 .options method=gear
 .save v(vdd) v(outp) v(outn) v(xdut.lpp) v(xdut.lpn) v(xdut.p1) v(xdut.por) v(xdut.vicm)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ v(xdut.xint1.xota.tail) v(xdut.xint2.xota.tail)
++ v(xdut.xint1.xota_tail) v(xdut.xint2.xota.tail)
 
 .control
 set wr_singlescale
 set wr_vecnames
 shell mkdir -p ramp_phase1 ramp_phase2 late_clock slow_ramp
 
-foreach run 1 2 3 4
-  * clock rises at 80 ns: the ramp ends 20 ns into phase 1
-  if $run = 1
-    set case = ramp_phase1
-    tran 0.5n 5.2u uic
-  end
+* clock rises at 80 ns: the ramp ends 20 ns into phase 1
+set case = ramp_phase1
+tran 0.5n 5.2u uic
+
+* The slow ramp runs at the low supply alone (ss_hot and ss_cold), where the
+* reset releases closest to the working supply.
+let vsupply = v(vdd)[length(time) - 1]
+if vsupply < 1.7
+  set runs = ( 1 2 3 4 )
+else
+  set runs = ( 1 2 3 )
+end
+
+foreach run $runs
 
   * clock rises at 30 ns: the ramp ends 21 ns into phase 2
   if $run = 2
@@ -82,7 +92,7 @@ foreach run 1 2 3 4
   wrdata $case/startup.txt p1 cm1 cm2 por
   let sum1  = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2 - v(xdut.vicm)
   let sum2  = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2 - v(xdut.vicm)
-  let tail1 = v(vdd) - v(xdut.xint1.xota.tail)
+  let tail1 = v(vdd) - v(xdut.xint1.xota_tail)
   let tail2 = v(vdd) - v(xdut.xint2.xota.tail)
   let tstop = time[length(time) - 1]
   let half = v(vdd)[length(time) - 1] / 2

@@ -19,6 +19,18 @@ effect and the pfet from its high threshold at ss. The gates were widened
 to 24/48 um for CB, 12/24 um for CA and 8/16 um for CIN and CD, which gives
 1.7, 1.4 and 1.1 ns.
 
+1.2 Source-plate gates near 0.9 V at ss_cold
+-------------------------------------------
+
+The switch sweep was extended from 0.3 to 1.3 V down to 0.2 V and read at
+0.22, 0.6, 0.85 and 0.92 V, the real output range once vocm spreads from
+0.51 to 0.66 V (note 2.7). At ss_cold the CB gate's time constant is
+1.73 ns at 0.85 V and 9.6 ns at 0.92 V (``make switch-sweep``, schematic),
+because both halves of the transmission gate are near threshold there. At
+ss_cold vocm is 0.61 V, so the outputs reach 0.86 V and stay on the fast
+side of that knee. At ss_hot, where vocm is highest, the gate is 0.52 ns at
+0.92 V. No gate was changed.
+
 2. Leaf cells
 =============
 
@@ -77,6 +89,60 @@ moved to a low-density mirror that still sinks with vicm at 0.1 V.
 A NOR in the master stage of the reset counter left the master holding one
 after reset, so a release while p1 was high was counted as an edge. The
 master gate is now a NAND with the bias-good signal.
+
+2.7 vocm headroom and spread
+----------------------------
+
+The vocm reference sets 10 uA through MDR and RG, and the flipped follower
+copies the voltage across RG to vocm. MDR and MF were nfet_01v8, whose
+source sits at 0.6 V, so at ss_cold their gate xr stood at 1.42 V and left
+174 mV across MP5 and 27 mV across its cascode MPC5. Both were in triode,
+and vocm followed the supply. MDR and MF are now nfet_01v8_lvt, which gives
+the branch 0.31 V at ss_cold (``benches/blocks/bias_startup.sp``,
+vocm_headroom_v, schematic).
+
+vocm still spreads over 0.51 to 0.66 V across the corners, and from 20 to
+29 mV between 1.62 and 1.98 V. A hand check explains the corners: 10 uA
+through the 57 um res_high_po alone reads 0.479 V (res low, -40 C) to
+0.679 V (res high, 85 C) in ngspice, a 14% spread from the kit's resistor
+corners. A reference current through one resistor cannot hold vocm within
+30 mV of 0.60 V. The headroom fix is the first recorded attempt at that
+goal. The devices that the filter may use offer no voltage that is steady
+over process and temperature, so a ratio of two resistors would only trade
+the resistor spread for that of the voltage across them. The goal stays in
+signoff/pending.
+
+2.8 Extracted first integrator too slow at ss_hot
+-------------------------------------------------
+
+The drawn array carries 0.52 pF of wiring on each summing node, 0.38 to
+0.41 pF on each top-plate bus and 0.74 to 0.76 pF on each output
+(``signoff run signoff/natif_int1.toml --only pex``), against the 20 to
+30 fF estimated on the schematic. The hand estimate was a feedback factor
+falling from 0.63 to 0.55 and 24% more load on OTA1, which slows its
+settling by about 1.4 times. The int1 bench measured a time constant of
+6.3 ns against 4.4 ns on the schematic, and a margin of -5.9 ns at ss_hot
+and -1.8 ns at ss_cold on the extraction.
+
+natif_bias now runs the OTAs at 1.5 times their first current (360 uA in
+the tail), because the wiring sits inside the common-centroid array and
+cannot be made much shorter. MN1 takes 30 uA from three reference fingers
+and sets vbp at 1.25 uA/um. RG went from 57.1 to 38.1 um to keep vocm,
+and RB from 14.1 to 9.4 um to keep the sink drains at 0.3 V. Failures met
+on the way:
+
+* At 1.33 times the current (MP1 with three fingers) the margin at ss_hot
+  was 0.03 ns.
+* At 1.5 times the current with RB unchanged, the OTA's DC gain at ff_cold
+  fell from 66 to 48 dB. The 0.45 V drop across RB lifted the NMOS
+  cascodes' sources to within 0.1 V of the output at vocm = 0.51 V, so
+  they left saturation.
+
+With RB scaled the OTA gain is 65.5 to 68.3 dB and the phase margin at
+least 77.5 degrees in all four networks at the four corners (loop bench),
+the slew rate is 60 V/us per side at tt (``benches/blocks/ota_settle.sp``),
+and the int1 bench leaves 3.7 ns at ss_hot and 7.5 ns at ss_cold on the
+extraction. natif_bias now draws 203 uA at tt.
 
 3. Benches
 ==========
@@ -203,6 +269,54 @@ The final output common mode still sits off vocm at the extreme corners
 (0.650 V at ss_hot, 0.534 V at ff_cold). No row depends on it, and the
 cause has not been found yet.
 
+3.11 Distortion floor of the record
+-----------------------------------
+
+After 8 us the filter's own ringing (time constant Q/(pi f0) = 1.58 us) is
+still about 45 dB below the tone and leaks into every bin of the 160-point
+record. The ideal equations, driven and sampled as the thd bench drives the
+circuit, read -82.9 dBc through the FFT, so the -82 dBc at every corner was
+the bench's floor. The script now fits DC, the tone, harmonics 2 to 5 and
+one decaying pole pair by least squares, and reports the harmonics of that
+fit and its floor, the THD that the residual alone would read. The ideal
+equations read -157 dBc with a floor of -147 dBc, and the circuit -94.6 dBc
+with a floor of -114.5 dBc at tt (``signoff sim`` thd, schematic). A
+record whose floor lies above -100 dBc and within 6 dB of its THD fails.
+
+3.12 Switch kick read as the final value
+----------------------------------------
+
+On the extracted integrator the settle script reported 142.7 ns at ss_hot
+for an output that had settled in 51 ns. The opening switches kick the
+output as p2e starts to fall, and the script read the final value 0.1 ns
+before the mid crossing of that edge, already 0.11 mV into the kick, which
+is more than the 0.1% band of a 0.1 V output. The final value and the end
+of the search are now taken 0.5 ns before the crossing, and a test kicks
+the output 0.3 ns before a slow p2e edge.
+
+3.13 Start-up with a slow ramp
+------------------------------
+
+The startup bench now feeds the inputs through 1 kohm, lets the clock swing
+to the supply as it ramps, and adds a 20 us ramp at 1.62 V (ss_hot and
+ss_cold). It prints the summing-node common mode above vicm and the lowest
+tail voltage once por is released. On the 20 us ramp at ss_cold, por is
+released at 13.2 us with the supply at 1.07 V. The summing nodes then rise
+0.63 V above vicm and the tail has no voltage until the supply is up, and
+the common mode has settled by the end of the ramp (schematic, before the
+change of note 2.8). With the bench's new source resistance and the lvt
+follower of note 2.7 the fast ramps counted 4.3 and 4.8 cycles at ss_cold
+against 3.8 before. The outputs leave the reset at the vocm that the reset
+current has pulled down by about 20 mV, and then move to their own common
+mode.
+
+3.14 Block decks out of date
+----------------------------
+
+``make crossings`` found that the OTA and CMFB block decks still used the
+CMFB's ports from before por was added, and their stand-in bias at the old
+current densities. Both were brought up to date.
+
 4. Measurement known answers
 ============================
 
@@ -217,6 +331,14 @@ d = 0.063359. The fit's known-answer test uses 5.325.
 5. Planted faults
 =================
 
+5.2 The layout fault
+--------------------
+
+The layout fault draws the last CF1 unit of the N side as a dummy. LVS of
+natif_array1 and natif_int1 fails on it (the ports outn and sumn are
+shorted, one MIM unit fewer), ``signoff run signoff/natif_int1.toml
+--only lvs`` on a patched copy.
+
 5.1 A slip that the loop bench does not see
 -------------------------------------------
 
@@ -228,3 +350,54 @@ patched copy), which the 60 degree row does not catch. The common-mode loop
 is set by the CC and CS divider more than by the sink share. The first
 circuit fault is therefore a unit-count slip on CIN, caught by the gain row
 of the pulse bench.
+
+5.3 The CIN slip moved to CA
+----------------------------
+
+The first circuit fault typed CIN as 6 units. Since the filter simulates
+the extracted first integrator, that slip only reaches the benches if the
+layout is drawn again, and the array script, which draws the design's
+grid, shorted outp to the substrate on the changed grid (LVS on a patched
+copy). The circuit fault is now a CA slip in natif_array2, 9 units instead
+of 8, which the equations put at f0 = 1.058 MHz and Q = 5.32, and the
+function row catches it.
+
+6. Layout
+=========
+
+6.1 Generated devices written back from the assembly
+-----------------------------------------------------
+
+The first assembly script ended with ``writeall force``, which wrote every
+loaded cell back, the generated device cells of the three blocks among
+them. Written from that session they lost what their extraction needs, and
+all four cells then failed LVS with dozens of open nets. The assembly now
+saves natif_int1 alone.
+
+6.2 Faults met while drawing the blocks
+---------------------------------------
+
+* A generated device with one finger has a gate contact at both ends, and
+  the unused one is below the 0.083 um2 metal1 minimum area. Each unused pad
+  is grown to 0.29 x 0.29 um, or covered by a 0.5 um patch.
+* Magic keeps an empty start-up cell, which ``writeall`` cannot save. Each
+  script deletes it after ``load``, and clears the cell first, because
+  ``load`` reads an older layout of the same name.
+* The OTA's device rings with vias on all four sides collide at the
+  corners (mcon.1, met1.1), and rings overlapped to share a side put their
+  contact rows too close. Ring vias cover 90% of each side, and rings sit
+  0.6 um apart joined by metal1 bridges.
+* A 0.26 um via1 on a 0.23 um source or drain stripe failed via.5a 2336
+  times. Every via1 now has its own metal1 and metal2 pads.
+* The input pair's bodies are on tail in the schematic. With them on vdd,
+  LVS reported vdd on two pfet bodies, so the pair has its own n-well on
+  tail, 1.3 um from the dummies' vdd wells.
+* In the array, a via2 and via3 stack between a metal2 lane and a metal4
+  line left a 0.18 um2 metal3 landing (met3.6, 348 hits). The landings are
+  0.5 um squares.
+* The first array routed the summing-node and top-plate tracks across the
+  p1e and p2e gate links of the top-plate switches. MTOPSUM now takes both
+  tracks from its right side, and MTOPICM takes its top plate along the
+  axis, below its gates.
+* The assembly's supply rail started at the centre of a via2 pad and left a
+  0.25 um notch in metal3 (m3.2). The rail starts 1 um further left.

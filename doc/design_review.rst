@@ -117,7 +117,79 @@ that covers it.
      - The startup bench's third run starts the clock 10 us after the
        ramp.
 
-2. Recorded runs
+2. Review of the landed filter
+==============================
+
+The landed schematic filter was reviewed against the specification, with
+three benches run at crossing corners. The findings below were shown with
+numbers, and the table gives the fix and the test or run that covers each.
+A1 is a change to the plan made while the first integrator was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After 8 us the filter's ringing is still about 45 dB below the tone
+       and leaks into every bin, so the ideal equations read -80.6 to
+       -82.8 dBc and the reported -82 dBc was the bench's floor.
+     - moderate
+     - The THD script fits DC, the tone, harmonics 2 to 5 and one decaying
+       pole pair, reports the fit's harmonics and prints its floor. A
+       record whose floor is above -100 dBc and within 6 dB of its THD
+       fails.
+     - ``tests/test_thd.py``: the ideal equations read below -120 dBc, a
+       -70 dBc third harmonic reads within 0.5 dB, a noisy record fails.
+       The thd bench at every corner and mismatch sample.
+   * - L2
+     - At ss_cold the vocm branch had 27 and 174 mV across its PMOS pair,
+       so vocm followed the supply, and it spread from 0.47 to 0.65 V
+       over the corners and crossings.
+     - moderate
+     - MDR and MF are nfet_01v8_lvt, giving the branch at least 0.3 V at
+       ss_cold. The spread of 0.51 to 0.66 V that remains comes from the
+       resistor corners and is listed in signoff/pending.
+     - ``benches/blocks/bias_startup.sp`` prints vocm, its headroom and
+       its change from 1.62 to 1.98 V, run at the corners and crossings by
+       ``make crossings``. ``make switch-sweep`` reads the gates from 0.22
+       to 0.92 V.
+   * - L3
+     - The crossings were never run, and the block runner loaded nominal
+       passives at ss and ff.
+     - moderate
+     - ``benches/crossings.toml`` adds the crossing corners to the filter's
+       configuration, and ``scripts/block_sim.sh`` takes each corner's
+       resistor and capacitor corner.
+     - ``make crossings``, recorded in ``doc/crossings.txt``.
+   * - L4
+     - The start-up bench had no input source resistance, a clock at full
+       swing during the ramp and only a 100 ns ramp, and printed neither the
+       summing-node common mode nor the tail voltage. The phase-1 ringing
+       was not shown.
+     - moderate
+     - 1 kohm inputs, a clock that follows the supply, a 20 us ramp at
+       1.62 V, summing-node common mode and lowest tail voltage printed.
+       The settle bench prints how far each output moves in the following
+       phase 1 (hold1_mv, hold2_mv). The loop bench prints the OTA's own
+       DC gain beside the loop gain.
+     - The startup, settle and loop benches at every corner.
+   * - A1
+     - On the extracted first integrator, 0.52 pF of summing-node wiring
+       and 0.75 pF on each output slow OTA1 by 1.4 times, and the int1
+       bench missed by 5.9 ns at ss_hot.
+     - serious
+     - The OTAs run at 1.5 times their first current, 360 uA in the tail
+       and about 720 uA each, above the plan's 500 uA. The supply budget at
+       tt stays under the 2.4 mA limit.
+     - The int1 bench at every corner (signoff/natif_int1.toml), the
+       settle and loop benches, and idd at tt.
+
+3. Recorded runs
 ================
 
 The runs below are outside CI and were made on the schematic with the

@@ -16,6 +16,11 @@ BAND = 1e-3
 # The stretched phase must stand out from the ordinary ones by this factor
 STRETCH = 1.25
 
+# The opening switches kick the output as soon as p2e starts to fall, up to
+# half an edge (0.2 ns) before its mid crossing, so the final value is read
+# this long before that crossing.
+GUARD = 0.5e-9
+
 
 # ------------------------------------------------------------------------------
 # Phase 2 intervals
@@ -57,16 +62,16 @@ def stretched_index(table, intervals):
 def settling_time(table, name, interval):
     """Time from the rise of p2 until the output stays within 0.1% of its final value.
 
-    The search stops at the fall of p2e in the stretched phase. The charge is
-    frozen there, and what the output does afterwards is the opening switches'
-    own injection, not settling.
+    The search stops just before the fall of p2e in the stretched phase. The
+    charge is frozen there, and what the output does from the start of that
+    edge is the opening switches' own injection, not settling.
     """
     rise, early, _ = interval
-    final = float(waveform.before(table, name, early))
+    final = float(waveform.before(table, name, early - GUARD))
     if final == 0:
         raise MeasurementError(f"{table.path}: {name} ends the stretched phase at 0 V, so it has no band")
 
-    time, values = waveform.window(table, name, rise, early - waveform.LEAD)
+    time, values = waveform.window(table, name, rise, early - GUARD)
     settled = waveform.last_outside(time, np.abs(values - final), BAND * abs(final))
     if settled is None:
         raise MeasurementError(f"{table.path}: {name} never leaves its band in the stretched phase 2")

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+import settle_margin
 from conftest import Clock, assert_fails, figures, run_script, write_pwl
 
 STRETCH = 100e-9
@@ -109,8 +110,22 @@ def test_injection_after_early_fall(tmp_path):
     assert values["margin_ns"][0] == pytest.approx(window_of(clock) - 20.0, abs=0.02)
 
 
+def test_injection_on_early_edge(tmp_path):
+    # The kick starts 0.3 ns before the mid crossing of a slow p2e edge
+    clock = Clock(7, stretched=3, extra=STRETCH)
+    late = clock.p2e_fall[3] - 0.3e-9 - clock.p2_rise[3]
+    settle = exponential(20e-9)
+
+    def response(t):
+        return settle(t) + 0.01 * np.clip((t - late) / 0.4e-9, 0, 1)
+
+    settle_record(tmp_path, {"vout1": response})
+    values = figures(run_script("settle_margin.py", tmp_path))
+    assert values["tsettle_ns"][0] == pytest.approx(20.0, abs=0.02)
+
+
 def test_unsettled_before_early_fall(tmp_path):
-    # Still moving when p2e falls in the stretched phase: tsettle reaches that fall
+    # Still moving when p2e falls in the stretched phase: tsettle reaches that fall, less the guard
     clock = Clock(7, stretched=3, extra=STRETCH)
     late = clock.p2e_fall[3] - 5e-9 - clock.p2_rise[3]
     length = (clock.p2e_fall[3] - clock.p2_rise[3]) * 1e9
@@ -121,7 +136,7 @@ def test_unsettled_before_early_fall(tmp_path):
 
     settle_record(tmp_path, {"vout1": response})
     values = figures(run_script("settle_margin.py", tmp_path))
-    assert values["tsettle_ns"][0] == pytest.approx(length, abs=1.0)
+    assert values["tsettle_ns"][0] == pytest.approx(length - settle_margin.GUARD * 1e9, abs=1.0)
     assert values["margin_ns"][0] < -50
 
 

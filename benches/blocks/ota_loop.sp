@@ -13,11 +13,11 @@ NATIF OTA loop gain in the filter networks
 * Each servo output has a 1 ms RC, because a servo without a pole rings at the
 * timestep in a transient.
 .subckt standin_bias vbp vbpc vbnc vbn vbref vicm vdd vss
-iref1  vdd vbn   10u
+iref1  vdd vbn   15u
 rref1  vdd vbn   10meg
 xn1    n1 vbn vss vss     sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xn2    vbn vbnc n1 vss    sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-iref2  vdd vbref 10u
+iref2  vdd vbref 15u
 rref2  vdd vbref 10meg
 xn3    n3 vbref vss vss   sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xn4    vbref vbnc n3 vss  sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
@@ -26,7 +26,7 @@ rn     vbncs vbnc         100meg
 cn     vbnc vss           10p
 vnref  nref vss           0.3
 
-iref3  vbp vss   10u
+iref3  vbp vss   15u
 rref3  vbp vss   10meg
 xp1    p1 vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
 xp2    vbp vbpc p1 vdd    sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
@@ -55,7 +55,7 @@ vocm   vocm 0  0.6
 * ==============================================================================
 xbias1 vbp1 vbpc1 vbnc1 vbn1 vbref1 vicm1 vdd 0 standin_bias
 xota1  gp1 gn1 op1 on1 cmo1 vbp1 vbpc1 vbnc1 vbn1 vddota 0 natif_ota
-xcmfb1 op1 on1 cmc1 vocm vbref1 0 vdd vdd 0 vdd 0 natif_cmfb
+xcmfb1 op1 on1 cmc1 vocm vbref1 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
 * Network
 cf1p   op1 sn1   2.95p
@@ -89,7 +89,7 @@ vcms1  cms1 0    0.7
 * ==============================================================================
 xbias2 vbp2 vbpc2 vbnc2 vbn2 vbref2 vicm2 vdd 0 standin_bias
 xota2  gp2 gn2 op2 on2 cmo2 vbp2 vbpc2 vbnc2 vbn2 vdd 0 natif_ota
-xcmfb2 op2 on2 cmc2 vocm vbref2 vdd 0 0 vdd vdd 0 natif_cmfb
+xcmfb2 op2 on2 cmc2 vocm vbref2 0 vdd 0 0 vdd vdd 0 natif_cmfb
 
 * Network
 cf2p   op2 sn2   2.95p
@@ -118,7 +118,7 @@ vcms2  cms2 0    0.7
 * ==============================================================================
 xbias3 vbp3 vbpc3 vbnc3 vbn3 vbref3 vicm3 vdd 0 standin_bias
 xota3  gp3 gn3 op3 on3 cmo3 vbp3 vbpc3 vbnc3 vbn3 vdd 0 natif_ota
-xcmfb3 op3 on3 cmc3 vocm vbref3 0 vdd vdd 0 vdd 0 natif_cmfb
+xcmfb3 op3 on3 cmc3 vocm vbref3 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
 * Network
 cf3p   op3 sn3   1.35p
@@ -149,7 +149,7 @@ vcms3  cms3 0    0.7
 * ==============================================================================
 xbias4 vbp4 vbpc4 vbnc4 vbn4 vbref4 vicm4 vdd 0 standin_bias
 xota4  gp4 gn4 op4 on4 cmo4 vbp4 vbpc4 vbnc4 vbn4 vdd 0 natif_ota
-xcmfb4 op4 on4 cmc4 vocm vbref4 vdd 0 0 vdd vdd 0 natif_cmfb
+xcmfb4 op4 on4 cmc4 vocm vbref4 0 vdd 0 0 vdd vdd 0 natif_cmfb
 
 * Network
 cf4p   op4 sn4   1.35p

@@ -13,11 +13,11 @@ NATIF OTA1 phase-2 settling and slew
 * Each servo output has a 1 ms RC, because a servo without a pole rings at the
 * timestep in a transient.
 .subckt standin_bias vbp vbpc vbnc vbn vbref vicm vdd vss
-iref1  vdd vbn   10u
+iref1  vdd vbn   15u
 rref1  vdd vbn   10meg
 xn1    n1 vbn vss vss     sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xn2    vbn vbnc n1 vss    sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-iref2  vdd vbref 10u
+iref2  vdd vbref 15u
 rref2  vdd vbref 10meg
 xn3    n3 vbref vss vss   sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xn4    vbref vbnc n3 vss  sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
@@ -26,7 +26,7 @@ rn     vbncs vbnc         100meg
 cn     vbnc vss           10p
 vnref  nref vss           0.3
 
-iref3  vbp vss   10u
+iref3  vbp vss   15u
 rref3  vbp vss   10meg
 xp1    p1 vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
 xp2    vbp vbpc p1 vdd    sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
@@ -51,7 +51,7 @@ vocm   vocm 0  0.6
 
 xbias  vbp vbpc vbnc vbn vbref vicm vdd 0 standin_bias
 xota   sp sn op on cmfb vbp vbpc vbnc vbn vdd 0 natif_ota
-xcmfb  op on cmfb vocm vbref 0 vdd vdd 0 vdd 0 natif_cmfb
+xcmfb  op on cmfb vocm vbref 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
 * Network, CMFB switches held in phase 2
 cfp    op sn   2.95p
