@@ -49,7 +49,7 @@ layout-png: build/layout/natif_int1.mag
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_int1.gds doc/natif_int1_layout.png 1000
 
 # Magic exits 0 after a Tcl error, so the log is searched too.
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@! grep -n -i -E '^error|invalid command|can.t read|expected' $(@D)/$*.log || { rm -f $@; exit 1; }

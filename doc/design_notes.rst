@@ -331,14 +331,6 @@ d = 0.063359. The fit's known-answer test uses 5.325.
 5. Planted faults
 =================
 
-5.2 The layout fault
---------------------
-
-The layout fault draws the last CF1 unit of the N side as a dummy. LVS of
-natif_array1 and natif_int1 fails on it (the ports outn and sumn are
-shorted, one MIM unit fewer), ``signoff run signoff/natif_int1.toml
---only lvs`` on a patched copy.
-
 5.1 A slip that the loop bench does not see
 -------------------------------------------
 
@@ -351,16 +343,27 @@ is set by the CC and CS divider more than by the sink share. The first
 circuit fault is therefore a unit-count slip on CIN, caught by the gain row
 of the pulse bench.
 
+5.2 The layout fault
+--------------------
+
+The layout fault draws the last CF1 unit of the N side as a dummy. Its
+plates are then shorted and netgen drops it, so LVS of natif_array1 and
+natif_int1 fails with the N side of CF1 at 1364.3 um2 of MIM against
+1387.8 um2 in the schematic (``signoff run signoff/natif_int1.toml --only
+lvs`` on a patched copy).
+
 5.3 The CIN slip moved to CA
 ----------------------------
 
 The first circuit fault typed CIN as 6 units. Since the filter simulates
 the extracted first integrator, that slip only reaches the benches if the
-layout is drawn again, and the array script, which draws the design's
-grid, shorted outp to the substrate on the changed grid (LVS on a patched
-copy). The circuit fault is now a CA slip in natif_array2, 9 units instead
-of 8, which the equations put at f0 = 1.058 MHz and Q = 5.32, and the
-function row catches it.
+fault's copy draws the layout again. The first try of that reported
+outp shorted to the substrate, which came from the array drawn over its
+older self (note 6.3), and with that mended the CIN slip draws and matches
+in LVS. The circuit fault was nevertheless moved to a slip that needs only
+the netlist: CA of natif_array2 typed as 9 units instead of 8, which the
+equations put at f0 = 1.058 MHz and Q = 5.32, and which the function row
+catches.
 
 6. Layout
 =========
@@ -401,3 +404,13 @@ saves natif_int1 alone.
   axis, below its gates.
 * The assembly's supply rail started at the centre of a via2 pad and left a
   0.25 um notch in metal3 (m3.2). The rail starts 1 um further left.
+
+6.3 Array drawn over its older self
+-----------------------------------
+
+The array script did not clear the cell that ``load`` read back from an
+earlier build, so every rebuild drew the array again on top of itself and
+added a label and port numbers. A clean build was right, but a patched copy
+built over an old one was not, and the first run of the layout fault
+reported shorts that the fault does not make. Every block script now starts
+from ``start_cell`` in ``layout/draw.tcl``, which clears the cell.

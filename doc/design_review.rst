@@ -210,8 +210,10 @@ make targets named. Their results are recorded here.
        both.
    * - R5
      - ``make switch-sweep`` (ss_cold, ff_cold)
-     - Worst time constant at 0.85 V and ss_cold: 1.73 ns for CB, 1.40 ns for
-       CA, 1.07 ns for CIN and CD. At 0.35 and 0.6 V every branch is under
+     - Time constant at 0.85 V and ss_cold: 1.73 ns for CB, 1.40 ns for CA,
+       1.07 ns for CIN and CD. At 0.92 V, the top of the real output range,
+       they reach 9.6, 7.8 and 5.9 ns at ss_cold, where the outputs stop at
+       0.86 V (design note 1.2). At 0.22 and 0.6 V every branch is under
        0.1 ns. Values in ``doc/switch_ron.txt``.
    * - R10
      - ``make fast-clock`` (ss_hot, ss_cold, 20.48 MHz)

@@ -2,36 +2,17 @@
 # natif_array1.tcl               First integrator capacitor array layout
 # ==============================================================================
 
-load natif_array1
-units internal
-snap internal
+source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] natif_array1_grid.tcl]
+start_cell natif_array1
 
 # ------------------------------------------------------------------------------
 # Drawing helpers (microns in, 5 nm internal units out)
 # ------------------------------------------------------------------------------
 
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc square {layer x y side} {
     set half [expr {$side / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x width y1 y2} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
 proc via1 {x y} {

@@ -2,38 +2,12 @@
 # natif_int1.tcl                 First integrator assembly and wiring
 # ==============================================================================
 
-load natif_int1
-cellname delete "(UNNAMED)"
-units internal
-snap internal
-
-# Start from an empty cell, because load reads an older natif_int1.mag
-box -200000 -200000 200000 200000
-select area
-delete
+source [file join [file dirname [info script]] draw.tcl]
+start_cell natif_int1
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# Microns to internal units of 5 nm
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x width y1 y2} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
 
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]

@@ -2,30 +2,12 @@
 # natif_ota.tcl                  Folded-cascode OTA layout
 # ==============================================================================
 
-load natif_ota
-cellname delete "(UNNAMED)"
-units internal
-snap internal
-
-# Start from an empty cell, because load reads an older natif_ota.mag
-box -100000 -100000 100000 100000
-select area
-delete
+source [file join [file dirname [info script]] draw.tcl]
+start_cell natif_ota
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# Microns to internal units of 5 nm
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # The metal1 pad is longer in y and the metal2 pad in x, so that each meets
 # the 0.085 um end enclosure of via1 along its own wire.
@@ -38,14 +20,6 @@ proc via1 {x y} {
 proc via2 {x y} {
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc hwire {layer x1 x2 y height} {
-    rect $layer $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
-}
-
-proc vwire {layer x width y1 y2} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
 # Ports are numbered in the schematic's order
