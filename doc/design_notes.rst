@@ -101,8 +101,9 @@ and vocm followed the supply. MDR and MF are now nfet_01v8_lvt, which gives
 the branch 0.31 V at ss_cold (``benches/blocks/bias_startup.sp``,
 vocm_headroom_v, schematic).
 
-vocm still spreads over 0.51 to 0.66 V across the corners, and from 20 to
-29 mV between 1.62 and 1.98 V. A hand check explains the corners: 10 uA
+vocm still spreads over 0.51 to 0.66 V across the corners and 0.47 to
+0.69 V with the crossings (``make crossings``, ss_cold_rclow and
+ff_cold_rchigh), and moves by 18 to 33 mV between 1.62 and 1.98 V. A hand check explains the corners: 10 uA
 through the 57 um res_high_po alone reads 0.479 V (res low, -40 C) to
 0.679 V (res high, 85 C) in ngspice, a 14% spread from the kit's resistor
 corners. A reference current through one resistor cannot hold vocm within

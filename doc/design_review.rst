@@ -152,8 +152,9 @@ A1 is a change to the plan made while the first integrator was drawn.
        over the corners and crossings.
      - moderate
      - MDR and MF are nfet_01v8_lvt, giving the branch at least 0.3 V at
-       ss_cold. The spread of 0.51 to 0.66 V that remains comes from the
-       resistor corners and is listed in signoff/pending.
+       ss_cold. The spread of 0.47 to 0.69 V over the corners and
+       crossings that remains comes from the resistor corners and is
+       listed in signoff/pending.
      - ``benches/blocks/bias_startup.sp`` prints vocm, its headroom and
        its change from 1.62 to 1.98 V, run at the corners and crossings by
        ``make crossings``. ``make switch-sweep`` reads the gates from 0.22
