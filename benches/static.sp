@@ -10,9 +10,11 @@
 .include network.spice
 
 * A 1 Tohm shunt on every node carries the first transient step at ss, where
-* the floating bodies and summing nodes otherwise stall it at t = 0, and
-* reltol = 2e-3 carries the transient through 1.4 us at ff_cold.
-.options method=gear maxord=2 rshunt=1e12 reltol=2e-3
+* the floating bodies and summing nodes otherwise stall it at t = 0.
+* reltol = 2e-3 carries the transient through 1.4 us at ff_cold, and more
+* Newton steps with gmin = 1e-11 carry it through 0.39 us at ff with high
+* passives, where an OTA's CMFB sink source stalled it.
+.options method=gear maxord=2 rshunt=1e12 reltol=2e-3 itl4=200 gmin=1e-11
 .save all
 
 .control

@@ -318,6 +318,24 @@ mode.
 CMFB's ports from before por was added, and their stand-in bias at the old
 current densities. Both were brought up to date.
 
+3.15 Benches timed out on the extracted integrator
+-------------------------------------------------
+
+The extracted first integrator carries about 2700 wiring capacitors, and
+its benches run several times longer than on the schematic (the pulse
+bench about 9 minutes at tt with six runs sharing the machine). The int1
+runs stopped at their 10 minute limit in a CI run that shared the machine
+with ``make crossings``. Every bench now has a limit of 20 to 60 minutes.
+
+3.16 Held-network transient stalls at ff with high passives
+-----------------------------------------------------------
+
+At the crossing ff_cold_rchigh the 3 us transient of the loop bench stopped
+at 0.39 us with "timestep too small" on the source of OTA1's CMFB sink
+(``make crossings``). Both reltol = 5e-3 and 200 Newton steps a timepoint
+with gmin = 1e-11 carried it, and gave the same margins (79.7 degrees). The
+deck keeps reltol = 2e-3 and takes the second.
+
 4. Measurement known answers
 ============================
 

@@ -193,8 +193,9 @@ A1 is a change to the plan made while the first integrator was drawn.
 3. Recorded runs
 ================
 
-The runs below are outside CI and were made on the schematic with the
-make targets named. Their results are recorded here.
+The runs below are outside CI and were made with the make targets named,
+on the schematic, or on the extracted first integrator where the row says
+so. Their results are recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +225,17 @@ make targets named. Their results are recorded here.
        -5.4 to -1.2 ns at ss_cold, so at 20.48 MHz the OTAs do not settle
        to 0.1% in every phase. The settle bench's stimulus is laid out for
        10.24 MHz, so these margins are indicative only.
+   * - L3
+     - ``make crossings`` (ss_cold_hv, ff_hot_lv, ss_cold_rclow,
+       ff_cold_rchigh), filter benches on the extracted first integrator
+     - Every block deck ran at the four crossings: OTA gain 64.5 dB or more
+       and phase margin 71.5 degrees or more (block deck, stand-in bias),
+       CMFB settling within 3.6 periods, clock edges 0.36 ns or faster, vocm
+       0.472 to 0.690 V. On the filter: f0 0.99816 to 0.99954 MHz, gain
+       0.230 to 0.288 dB, f0 at 20.48 MHz 1.9955 to 1.9991 MHz, supply
+       current 1.73 to 1.79 mA, common-mode start-up 4.33 cycles or fewer
+       (ss_cold_rclow), phase margins 77.4 degrees or more. The loop bench
+       did not converge at ff_cold_rchigh (design note 3.16); rerun with the
+       mended deck (``signoff sim benches/crossings.toml loop --corner
+       ff_cold_rchigh``) it gives 79.7 degrees. All figures are in
+       ``doc/crossings.txt``.
