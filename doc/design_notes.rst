@@ -111,7 +111,11 @@ corners. A reference current through one resistor cannot hold vocm within
 goal. The devices that the filter may use offer no voltage that is steady
 over process and temperature, so a ratio of two resistors would only trade
 the resistor spread for that of the voltage across them. The goal stays in
-signoff/pending.
+signoff/pending. Its cost shows at ss_cold_rclow, where vocm is 0.47 V
+and the outputs reach down to 0.22 V at 0.5 Vpp: the thd bench reads
+-74.6 dBc there against -94.6 dBc at tt (``signoff sim
+benches/crossings.toml thd --corner ss_cold_rclow``, extracted first
+integrator), still well inside the -50 dBc row and the -60 dBc stretch row.
 
 2.8 Extracted first integrator too slow at ss_hot
 -------------------------------------------------
@@ -143,7 +147,8 @@ With RB scaled the OTA gain is 65.5 to 68.3 dB and the phase margin at
 least 77.5 degrees in all four networks at the four corners (loop bench),
 the slew rate is 60 V/us per side at tt (``benches/blocks/ota_settle.sp``),
 and the int1 bench leaves 3.7 ns at ss_hot and 7.5 ns at ss_cold on the
-extraction. natif_bias now draws 203 uA at tt.
+extraction. natif_bias now draws 203 uA at tt, and the filter 1.76 mA
+(CI run).
 
 3. Benches
 ==========
@@ -309,7 +314,8 @@ change of note 2.8). With the bench's new source resistance and the lvt
 follower of note 2.7 the fast ramps counted 4.3 and 4.8 cycles at ss_cold
 against 3.8 before. The outputs leave the reset at the vocm that the reset
 current has pulled down by about 20 mV, and then move to their own common
-mode.
+mode. With the current of note 2.8 and the extracted integrator the worst
+of all start-up runs is 3.8 cycles, at ss_hot (CI run).
 
 3.14 Block decks out of date
 ----------------------------
@@ -335,6 +341,18 @@ at 0.39 us with "timestep too small" on the source of OTA1's CMFB sink
 (``make crossings``). Both reltol = 5e-3 and 200 Newton steps a timepoint
 with gmin = 1e-11 carried it, and gave the same margins (79.7 degrees). The
 deck keeps reltol = 2e-3 and takes the second.
+
+3.17 Distortion floor at ss_cold
+--------------------------------
+
+On the extracted integrator the thd bench reads -84.4 dBc at ss_cold with
+a floor of -92.2 dBc, 7.8 dB below it, where the other corners and the
+mismatch samples leave 11.7 to 30 dB (CI run). The residue of the fit lies
+at 0.7 to 1.2 MHz, beside the filter's own ringing, and not at the
+harmonics. A second decaying pole pair added to the fit, tried on the same
+records, moved the THD by 0.07 dB and the floor by 1 dB, so it was not
+kept. The reported THD is stable, but at ss_cold the record cannot show
+distortion much below -90 dBc. It stays in signoff/pending.
 
 4. Measurement known answers
 ============================

@@ -185,8 +185,8 @@ A1 is a change to the plan made while the first integrator was drawn.
        bench missed by 5.9 ns at ss_hot.
      - serious
      - The OTAs run at 1.5 times their first current, 360 uA in the tail
-       and about 720 uA each, above the plan's 500 uA. The supply budget at
-       tt stays under the 2.4 mA limit.
+       and about 720 uA each, above the plan's 500 uA. The filter draws
+       1.76 mA at tt against the 2.4 mA limit.
      - The int1 bench at every corner (signoff/natif_int1.toml), the
        settle and loop benches, and idd at tt.
 
@@ -239,3 +239,8 @@ so. Their results are recorded here.
        mended deck (``signoff sim benches/crossings.toml loop --corner
        ff_cold_rchigh``) it gives 79.7 degrees. All figures are in
        ``doc/crossings.txt``.
+   * - L2
+     - ``signoff sim benches/crossings.toml thd --corner ss_cold_rclow``,
+       extracted first integrator
+     - With vocm at 0.47 V the outputs reach 0.22 V, and THD is -74.6 dBc
+       with a floor of -92.8 dBc, against -94.6 dBc at tt.

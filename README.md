@@ -1,6 +1,6 @@
 # NATIF
 
-NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the references vicm and vocm, and a power-on reset that is counted on the clock.
+NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the references vicm and vocm, and a power-on reset that is counted on the clock. The first integrator is drawn in Magic, and the transient benches of the filter simulate its extracted layout.
 
 ```
                  +----------------------------------------------+
@@ -19,33 +19,34 @@ NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF 
 
 ## 1. Results
 
-The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), from the schematic with estimated wire loads. They come from the run named in the last column, `.ci/run` on a clean clone, which runs `signoff run signoff/natif.toml`.
+The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone, which runs `signoff run signoff/natif_int1.toml` and then `signoff run signoff/natif.toml`. The basis column says what was simulated: "extracted" is the filter with the capacitance extracted from the drawn first integrator and the schematics of the other cells, and "schematic" is the leaf schematics alone.
 
-| Row | Limit | Worst | Run |
+| Row | Limit | Worst | Basis |
 |---|---|---|---|
-| function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 1.0004 MHz | CI sign-off run |
-| function: centre frequency | 0.99 to 1.01 MHz | 0.9996 MHz (ss_cold) | CI sign-off run |
-| gain: gain at centre | -1 to +1 dB | +0.30 dB (tt) | CI sign-off run |
-| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -82.0 dBc (tt) | CI sign-off run |
-| thd_mismatch: five mismatch samples at tt | at most -50 dBc | -81.6 dBc | CI sign-off run |
-| pm: OTA phase margin, four networks | at least 60 deg | 76.8 deg (ff_cold) | CI sign-off run |
-| cm_pm: common-mode loop margin | at least 60 deg | 78.5 deg (ss_cold) | CI sign-off run |
-| settling: margin in the integrating window | at least 0 ns | 18.5 ns (ss_cold) | CI sign-off run |
-| cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (tt) | CI sign-off run |
-| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 345 uVrms (ss_hot) | CI sign-off run |
-| idd: supply current at tt | at most 2.4 mA | 1.17 mA | CI sign-off run |
-| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9979 MHz (ss_cold) | CI sign-off run |
-| thd_stretch (stretch) | at most -60 dBc | -82.0 dBc (tt) | CI sign-off run |
+| function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 0.9989 MHz | extracted |
+| function: centre frequency | 0.99 to 1.01 MHz | 0.9985 MHz (ss_hot) | extracted |
+| gain: gain at centre | -1 to +1 dB | +0.28 dB (tt) | extracted |
+| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -82.1 dBc (ff_cold) | extracted |
+| thd_mismatch: five mismatch samples at tt | at most -50 dBc | -83.7 dBc | extracted |
+| pm: OTA phase margin, four networks | at least 60 deg | 77.5 deg (ff_cold) | schematic |
+| cm_pm: common-mode loop margin | at least 60 deg | 78.3 deg (ss_cold) | schematic |
+| settling: margin in the integrating window | at least 0 ns | 11.9 ns (ss_cold) | extracted |
+| cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (ss_hot) | extracted |
+| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 352 uVrms (ss_hot) | schematic |
+| idd: supply current at tt | at most 2.4 mA | 1.76 mA | extracted |
+| int1_settling: drawn integrator alone (signoff/natif_int1.toml) | at least 0 ns | 3.7 ns (ss_hot) | extracted, open |
+| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9929 MHz (ss_hot) | extracted |
+| thd_stretch (stretch) | at most -60 dBc | -82.1 dBc (ff_cold) | extracted |
 | f0, q, model_agreement | see the specification | not built | pending |
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints.
+Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints. `signoff run signoff/natif_int1.toml` passes DRC, LVS, extraction and its layout fault, and its row int1_settling stands in that list because the bench around the drawn integrator uses the schematic clock generator, bias and second integrator.
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest. Set up and run the main job, the whole filter's pulse bench at the typical corner:
+The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
 
 ```
-make netlist
+make netlist layout
 make sim BENCH=pulse CORNER=tt
 ```
 
@@ -55,31 +56,46 @@ Run the tests of the measurement scripts:
 make test
 ```
 
-`make signoff` runs the whole sign-off, as `.ci/run` does after the tests. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift` and `make fast-clock`.
+`make signoff` runs the filter's sign-off, as `.ci/run` does after the tests and the drawn integrator's own sign-off. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`.
 
-## 3. Benches
+## 3. Layout
 
-Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times below are for one thread at ss_hot.
+The first integrator is drawn by one Magic Tcl script a block under `layout/`, with the kit's device generators: `natif_array1.tcl` (the common-centroid grid of 238 MIM units of 50 fF, including a ring of dummies, with the source-plate switches mirrored above and below the axis), `natif_ota.tcl` (the OTA, with its input pair common-centroid between dummies and a guard ring), `natif_cmfb.tcl` and `natif_int1.tcl`, which places the three on one symmetry axis and wires them. `layout/draw.tcl` holds their shared helpers, and `layout/natif_array1_grid.tcl` is the unit grid written by `scripts/gen_arrays.py`. The picture below is made by `make layout-png` with `scripts/layout_png.py`. The figures below come from the CI run of `signoff/natif_int1.toml`.
+
+| Cell | Size | Area | Extracted wiring capacitance |
+|---|---|---|---|
+| natif_int1 | 403.9 x 267.5 um | 108,043 um2 | 5052 fF |
+| natif_array1 | 244.1 x 250.0 um | 61,025 um2 | 3490 fF |
+| natif_ota | 81.8 x 73.2 um | 5,988 um2 | 898 fF |
+| natif_cmfb | 64.0 x 44.0 um | 2,816 um2 | 296 fF |
+
+![natif_int1](doc/natif_int1_layout.png)
+
+## 4. Benches
+
+Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times are those of the ss_hot runs in the CI run above, which shared eight cores with up to twelve ngspice runs, some of them `make crossings`, so a lone run is faster. That CI run took 60 minutes, against the aim of 30.
 
 | Bench | Deck and script | Figures | Run time |
 |---|---|---|---|
-| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 153 s |
-| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, vout_vpp | 217 s |
-| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2 | 199 s |
-| startup | `benches/startup.sp`, `scripts/startup_cycles.py` | cm_settle_cycles for three power-ups | 147 s |
-| loop | `benches/static.sp` with `benches/network.spice` | pm_deg and cm_pm_deg for each OTA in each phase | 46 s |
-| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 43 s |
+| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 580 s |
+| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 904 s |
+| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 698 s |
+| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), summing-node common mode and lowest tail voltage | 963 s |
+| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 65 s |
+| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 58 s |
+| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 305 s |
 
-The times are those of the ss_hot runs in CI's sign-off, with eight runs in parallel on eight cores, so a lone run is somewhat faster. The loop and noise benches run the same deck: a 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz.
+The loop and noise benches run the same deck, and they alone do not use the extracted integrator: each OTA's loop is opened at its inputs, which are one net in the drawn block, so both open a network of the leaf schematics written out in `benches/network.spice`. A 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz.
 
-## 4. Files
+## 5. Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: natif_ota, natif_cmfb, natif_array1, natif_array2, natif_clkgen, natif_bias. The two arrays are written by `scripts/gen_arrays.py`. |
 | `spice/` | natif_int1, natif_int2 and natif_filter, written by hand |
-| `benches/` | The sign-off benches, and `benches/blocks/` for the leaf cells' own decks |
-| `scripts/` | Measurement scripts, the array generator and the block runner |
-| `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes and recorded runs |
+| `layout/` | The Magic scripts of the drawn first integrator |
+| `benches/` | The sign-off benches, `benches/blocks/` for the leaf cells' own decks, and `benches/crossings.toml` for the crossing corners |
+| `scripts/` | Measurement scripts, the array generator, the block runner and the layout picture |
+| `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `doc/` | Design review, design notes, recorded runs and the picture of the layout |
