@@ -59,13 +59,13 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/natif.toml $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/natif.toml
 
 # ------------------------------------------------------------------------------
@@ -84,7 +84,7 @@ blocks: netlist
 
 # Every block deck and the filter's pulse, loop and startup benches at the
 # crossings. Failures are recorded too, and fail the target at the end.
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	@{ echo "Crossing corners, written by make crossings"; status=0; \
 	  for corner in $(CROSSINGS); do for deck in $(BLOCK_DECKS); do \
@@ -102,10 +102,10 @@ switch-sweep: netlist
 	      scripts/block_sim.sh benches/blocks/switch_ron.sp $$corner || exit 1; done; } > doc/switch_ron.txt
 	cat doc/switch_ron.txt
 
-pulse-shift: netlist
+pulse-shift: netlist layout
 	signoff sim signoff/natif.toml pulse --corner tt --at pshift=0,48.828125e-9 --out build/pulse-shift
 
-fast-clock: netlist
+fast-clock: netlist layout
 	signoff sim signoff/natif.toml pulse settle --corner ss_hot,ss_cold --at fclk=20.48e6 --out build/fast-clock
 
 clean:
