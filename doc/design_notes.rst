@@ -20,7 +20,7 @@ to 24/48 um for CB, 12/24 um for CA and 8/16 um for CIN and CD, which gives
 1.7, 1.4 and 1.1 ns.
 
 1.2 Source-plate gates near 0.9 V at ss_cold
--------------------------------------------
+--------------------------------------------
 
 The switch sweep was extended from 0.3 to 1.3 V down to 0.2 V and read at
 0.22, 0.6, 0.85 and 0.92 V, the real output range once vocm spreads from
@@ -47,7 +47,7 @@ across it the gain stopped at 64.5 dB at ss_hot. The gain is now 66.6 dB or
 more in every network at every corner (loop bench).
 
 2.2 Slew rate just short of its budget
--------------------------------------
+--------------------------------------
 
 With the PMOS sources at half the tail current and a 500 uA supply budget,
 the OTA slews at 38.6 to 39.5 V/us per side at the ss corners into about
@@ -191,7 +191,7 @@ settles after the fall of p2e in an ordinary phase still reads a negative
 margin, because that time exceeds the window.
 
 3.5 Voltage injection reads a false common-mode loop
----------------------------------------------------
+----------------------------------------------------
 
 The first loop bench opened each loop with a series voltage source alone.
 At the cmfb input the impedances on both sides of the break are capacitive
@@ -237,7 +237,7 @@ a 10 mV band. The start-up script now reads each OTA's output common mode
 at the end of every phase 1, where the outputs are held and sampled.
 
 3.10 Start-up of the common mode
--------------------------------
+--------------------------------
 
 The first whole-filter start-up took 16 cycles at tt against a limit of
 five. The outputs rose to the rail during the supply ramp and the summing
@@ -325,7 +325,7 @@ CMFB's ports from before por was added, and their stand-in bias at the old
 current densities. Both were brought up to date.
 
 3.15 Benches timed out on the extracted integrator
--------------------------------------------------
+--------------------------------------------------
 
 The extracted first integrator carries about 2700 wiring capacitors, and
 its benches run several times longer than on the schematic (the pulse
@@ -406,7 +406,7 @@ catches.
 =========
 
 6.1 Generated devices written back from the assembly
------------------------------------------------------
+----------------------------------------------------
 
 The first assembly script ended with ``writeall force``, which wrote every
 loaded cell back, the generated device cells of the three blocks among
