@@ -9,12 +9,12 @@ import sys
 import numpy as np
 
 import waveform
+from biquad import FS
 from waveform import MeasurementError
 
 SAMPLES     = 160
 FUNDAMENTAL = 16
 HARMONICS   = (2, 3, 4, 5)
-FS          = 10.24e6
 
 # Natural response search: pole frequency and Q of the filter's own ringing
 RING_MHZ    = (0.8, 1.2)
