@@ -39,10 +39,17 @@ build/netlist/%.spice: xschem/%.sch
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(DRAWN:%=build/layout/%.mag)
+layout: $(DRAWN:%=build/layout/%.mag) build/layout/natif_int1.spice
 
 build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
+
+# Flat names keep the instance with an underscore, as in the benches' probes
+build/layout/natif_int1.spice: layout/extract.tcl build/layout/natif_int1.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > extract.log 2>&1 < /dev/null
+	@! grep -n -i -E '^error|invalid command|can.t read' $(@D)/extract.log || exit 1
+	@grep -q -i '^\.subckt natif_int1_flat ' $(@D)/natif_int1.raw.spice || { echo "$@: no subcircuit natif_int1_flat"; exit 1; }
+	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1.raw.spice > $@
 
 # KLayout's Python module draws the committed picture of the layout
 layout-png: build/layout/natif_int1.mag

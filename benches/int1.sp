@@ -52,7 +52,8 @@ xnext  outp outn x2p x2n vicm vocm por vbp vbpc vbnc vbn vbref
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.options method=gear
+* KLU solves the transient a fifth faster than Sparse
+.options method=gear klu
 .save v(outp) v(outn) v(p2) v(p2e)
 .tran 0.2n {(nstretch + 4)*tper + stretch}
 .meas tran x1p_start find v(outp) at={(nstretch + 0.5)*tper}

@@ -62,18 +62,21 @@ proc terminal {name layer x1 y1 x2 y2} {
 
 # The OTA sits beside the array's summing-node pins, and the CMFB beside the
 # OTA's outputs. The gaps hold the jogs between their pins.
-#      block         x origin
+# Instance names follow spice/natif_int1.spice, so that extracted nets keep
+# the names that the benches probe
+#      block         x origin  instance
 set blocks {
-       natif_array1  0
-       natif_ota     252.1
-       natif_cmfb    339.9
+       natif_array1  0         xarray
+       natif_ota     252.1     xota
+       natif_cmfb    339.9     xcmfb
 }
 
-foreach {block x} $blocks {
+foreach {block x instance} $blocks {
     set origin($block) $x
     set pin_table($block) [pins $block]
     box 0 0 0 0
     getcell $block child 0 0 parent [um $x] 0
+    identify $instance
 }
 
 # Wire widths and the routing frame
@@ -94,6 +97,8 @@ foreach {sum input jog} {sump inn 248.0 sumn inp 248.0} {
     hwire metal2 [expr {$x1 - 0.5}] $jog $y1 $signal
     vwire metal2 $jog $signal $y1 $y2
     hwire metal2 $jog [expr {$x2 + 0.5}] $y2 $signal
+    box [um [expr {($x1 + $jog) / 2.0}]] [um $y1] [um [expr {($x1 + $jog) / 2.0}]] [um $y1]
+    label $sum c metal2
 }
 
 # ------------------------------------------------------------------------------

@@ -217,6 +217,10 @@ foreach x $tail_tracks {
     }
 }
 
+# Named for the start-up bench's probe of the tail voltage
+box [um [lindex $tail_tracks 0]] 0 [um [lindex $tail_tracks 0]] 0
+label tail c metal3
+
 # ------------------------------------------------------------------------------
 # Halves (s = 1 draws the P half, s = -1 its mirror image)
 # ------------------------------------------------------------------------------
