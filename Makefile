@@ -11,6 +11,7 @@ CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bi
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1
+EXTRACTED := natif_int1 natif_int1_open
 
 BENCH    ?= pulse
 CORNER   ?= tt
@@ -39,17 +40,27 @@ build/netlist/%.spice: xschem/%.sch
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(DRAWN:%=build/layout/%.mag) build/layout/natif_int1.spice
+layout: $(DRAWN:%=build/layout/%.mag) $(EXTRACTED:%=build/layout/%.spice)
 
 build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
 
 # Flat names keep the instance with an underscore, as in the benches' probes
-build/layout/natif_int1.spice: layout/extract.tcl build/layout/natif_int1.mag
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > extract.log 2>&1 < /dev/null
-	@! grep -n -i -E '^error|invalid command|can.t read' $(@D)/extract.log || exit 1
-	@grep -q -i '^\.subckt natif_int1_flat ' $(@D)/natif_int1.raw.spice || { echo "$@: no subcircuit natif_int1_flat"; exit 1; }
-	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1.raw.spice > $@
+build/layout/natif_int1_open.mag: build/layout/natif_int1.mag
+	@test -f $@ || { echo "$@: the integrator's script wrote no open view"; exit 1; }
+
+build/layout/extract.log: layout/extract.tcl build/layout/natif_int1.mag build/layout/natif_int1_open.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > extract.log.new 2>&1 < /dev/null
+	@! grep -n -i -E '^error|invalid command|can.t read' $@.new || exit 1
+	mv $@.new $@
+
+build/layout/natif_int1.spice: build/layout/extract.log
+	@grep -q -i '^\.subckt natif_int1_flat ' $(@D)/natif_int1_flat.raw.spice || { echo "$@: no subcircuit natif_int1_flat"; exit 1; }
+	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1_flat.raw.spice > $@
+
+build/layout/natif_int1_open.spice: build/layout/extract.log
+	@grep -q -i '^\.subckt natif_int1_open ' $(@D)/natif_int1_open.raw.spice || { echo "$@: no subcircuit natif_int1_open"; exit 1; }
+	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' $(@D)/natif_int1_open.raw.spice > $@
 
 # KLayout's Python module draws the committed picture of the layout
 layout-png: build/layout/natif_int1.mag

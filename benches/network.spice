@@ -28,16 +28,15 @@ vpor   por 0 0
 xclock clk p1 p1b p2 p2b p1e p2e vdd 0 natif_clkgen
 xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por_unused vdd 0 natif_bias
 
-* First integrator
-xarray1 inp inn x2p x2n x1p x1n s1p s1n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array1
+* First integrator, drawn, with its loops cut at the OTA
+xint1   inp inn x2p x2n x1p x1n vicm vocm por vbp vbpc vbnc vbn vbref p1 p1b p2 p2b p1e p2e vdd 0
++       s1p s1n c1 a1p a1n c1o natif_int1_open
 vinj1p  a1p s1p dc 0 ac 0
 vinj1n  a1n s1n dc 0 ac 0 180
 iinj1p  0 a1p dc 0 ac 0
 iinj1n  0 a1n dc 0 ac 0 180
-xota1   a1n a1p x1p x1n c1o vbp vbpc vbnc vbn vdd 0 natif_ota
 vcminj1 c1o c1 dc 0 ac 0
 icminj1 0 c1o dc 0 ac 0
-xcmfb1  x1p x1n c1 vocm vbref por p1 p1b p2 p2b vdd 0 natif_cmfb
 
 * Second integrator
 xarray2 x1p x1n x2p x2n s2p s2n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array2

@@ -29,8 +29,10 @@ xdut  inp inn outp outn clk iref vdd 0 natif_filter
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* KLU solves the transient a fifth faster than Sparse
-.options method=gear klu
+* KLU solves the transient a fifth faster than Sparse. At the default
+* reltol of 1e-3 the integration error filled the record's floor at -91 dBc
+* at ss_cold, and 3e-4 puts it at -115 dBc.
+.options method=gear klu reltol=3e-4
 .save v(outp) v(outn) v(xdut.p1e)
 .tran 0.5n {8u + 16/ftone + 2*tper}
 
