@@ -345,14 +345,52 @@ deck keeps reltol = 2e-3 and takes the second.
 3.17 Distortion floor at ss_cold
 --------------------------------
 
-On the extracted integrator the thd bench reads -84.4 dBc at ss_cold with
+On the extracted integrator the thd bench read -84.4 dBc at ss_cold with
 a floor of -92.2 dBc, 7.8 dB below it, where the other corners and the
-mismatch samples leave 11.7 to 30 dB (CI run). The residue of the fit lies
-at 0.7 to 1.2 MHz, beside the filter's own ringing, and not at the
-harmonics. A second decaying pole pair added to the fit, tried on the same
-records, moved the THD by 0.07 dB and the floor by 1 dB, so it was not
-kept. The reported THD is stable, but at ss_cold the record cannot show
-distortion much below -90 dBc. It stays in signoff/pending.
+mismatch samples left 11.7 to 30 dB (CI run). The residue of the fit lay
+at 0.7 to 1.2 MHz, beside the filter's own ringing, and changed from one
+block of 20 samples to the next by up to 8 dB, so it looked like noise
+rather than a missing term. A second decaying pole pair added to the fit
+moved the floor by 1 dB. The same ss_cold deck run by hand with reltol
+tightened from the default 1e-3 read a floor of -113.5 dBc at 1e-4 and
+-115.1 dBc at 3e-4, with the THD at -83.2 and -83.3 dBc, so the floor was
+the simulator's integration error. The thd deck now runs at reltol = 3e-4,
+which costs 40% more time than 1e-3.
+
+3.18 Extracted benches three times slower than the schematic
+-------------------------------------------------------------
+
+With the extracted integrator CI took 57 to 60 minutes. Magic writes each
+finger of a generated device as its own instance, so the extracted
+natif_int1 held 438 transistors against about 80 in the schematic, and
+ngspice used its Sparse solver. A 40-period cut of the tt pulse deck ran
+in 95 s as signed off, 74 s with KLU, 44 s with merged fingers and 38 s
+with both, and the schematic in 27 s. Merging changed the sampled output
+by under 0.01 uV, and the pulse fit read 0.99893 MHz and +0.285 dB at tt
+before and after. The project now extracts natif_int1 itself from a flat
+copy of the layout (``layout/extract.tcl``, ``make layout``) with parallel
+devices merged, and signoff simulates that netlist after matching it to the
+schematic and to its own extraction's capacitance (5051 fF against
+5052 fF). A hierarchical extraction was tried first and left out 450 fF to
+the substrate (the summing nodes 83 fF against 120 fF), so it was not kept.
+The transient decks run with KLU. Its .noise is not supported, so the
+loop and noise deck keeps Sparse.
+
+3.19 Loop and noise benches on the drawn integrator
+---------------------------------------------------
+
+The loop and noise benches open each OTA's loop at its inputs, which the
+extracted natif_int1 does not allow, so they ran on the leaf schematics.
+``layout/natif_int1.tcl`` now also writes natif_int1_open, a flat copy of
+the drawn integrator with each summing node cut 1 um before the OTA's input
+and cmfb cut at the OTA's pin, every side a port. It passes DRC and LVS
+against ``spice/natif_int1_open.spice``, and the benches inject at the cuts
+with the drawn wiring on the network's side. At tt OTA1's unity-gain
+frequency fell from 120 and 83 MHz (schematic leaves, phase 1 and 2) to 68
+and 48 MHz, and its loop gain from 65.1 and 63.3 dB to 60.1 and 59.5 dB,
+because the extraction puts 0.55 pF on each summing node, which lowers the
+feedback factor and loads the output (note 2.8, ``signoff sim`` loop, tt). The phase margin rose from
+79.5 to 82.3 degrees.
 
 4. Measurement known answers
 ============================

@@ -1,6 +1,6 @@
 # NATIF
 
-NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the references vicm and vocm, and a power-on reset that is counted on the clock. The first integrator is drawn in Magic, and the transient benches of the filter simulate its extracted layout.
+NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the references vicm and vocm, and a power-on reset that is counted on the clock. The first integrator is drawn in Magic, and every bench of the filter simulates its extracted layout.
 
 ```
                  +----------------------------------------------+
@@ -60,7 +60,7 @@ make test
 
 ## 3. Layout
 
-The first integrator is drawn by one Magic Tcl script a block under `layout/`, with the kit's device generators: `natif_array1.tcl` (the common-centroid grid of 238 MIM units of 50 fF, including a ring of dummies, with the source-plate switches mirrored above and below the axis), `natif_ota.tcl` (the OTA, with its input pair common-centroid between dummies and a guard ring), `natif_cmfb.tcl` and `natif_int1.tcl`, which places the three on one symmetry axis and wires them. `layout/draw.tcl` holds their shared helpers, and `layout/natif_array1_grid.tcl` is the unit grid written by `scripts/gen_arrays.py`. The picture below is made by `make layout-png` with `scripts/layout_png.py`. The figures below come from the CI run of `signoff/natif_int1.toml`.
+The first integrator is drawn by one Magic Tcl script a block under `layout/`, with the kit's device generators: `natif_array1.tcl` (the common-centroid grid of 238 MIM units of 50 fF, including a ring of dummies, with the source-plate switches mirrored above and below the axis), `natif_ota.tcl` (the OTA, with its input pair common-centroid between dummies and a guard ring), `natif_cmfb.tcl` and `natif_int1.tcl`, which places the three on one symmetry axis and wires them. `layout/draw.tcl` holds their shared helpers, and `layout/natif_array1_grid.tcl` is the unit grid written by `scripts/gen_arrays.py`. `natif_int1.tcl` also writes natif_int1_open, a flat copy of the drawn integrator with each summing node cut just before its OTA input and cmfb cut at the OTA, every side of a cut a port, for the benches that open the OTA loops. `layout/extract.tcl` extracts both from flat copies with the fingers of each device merged, which runs three times faster in ngspice than one instance a finger, and signoff matches each netlist to its schematic and to its own extraction before it simulates it. The picture below is made by `make layout-png` with `scripts/layout_png.py`. The figures below come from the CI run of `signoff/natif_int1.toml`.
 
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
@@ -85,15 +85,15 @@ Each bench is a plain ngspice deck under `benches/`, and the Python scripts unde
 | noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 58 s |
 | int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 305 s |
 
-The loop and noise benches run the same deck, and they alone do not use the extracted integrator: each OTA's loop is opened at its inputs, which are one net in the drawn block, so both open a network of the leaf schematics written out in `benches/network.spice`. A 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz.
+The loop and noise benches run the same deck on the filter written out in `benches/network.spice`, with the drawn first integrator as natif_int1_open and the second integrator as its leaf schematics. A 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz. The first array's units are read from its schematic netlist, which LVS holds to the drawn array.
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: natif_ota, natif_cmfb, natif_array1, natif_array2, natif_clkgen, natif_bias. The two arrays are written by `scripts/gen_arrays.py`. |
-| `spice/` | natif_int1, natif_int2 and natif_filter, written by hand |
-| `layout/` | The Magic scripts of the drawn first integrator |
+| `spice/` | natif_int1, natif_int1_open, natif_int2 and natif_filter, written by hand |
+| `layout/` | The Magic scripts of the drawn first integrator and of its extraction |
 | `benches/` | The sign-off benches, `benches/blocks/` for the leaf cells' own decks, and `benches/crossings.toml` for the crossing corners |
 | `scripts/` | Measurement scripts, the array generator, the block runner and the layout picture |
 | `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
