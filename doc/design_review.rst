@@ -145,7 +145,8 @@ A1 is a change to the plan made while the first integrator was drawn.
        fails.
      - ``tests/test_thd.py``: the ideal equations read below -120 dBc, a
        -70 dBc third harmonic reads within 0.5 dB, a noisy record fails.
-       The thd bench at every corner and mismatch sample.
+       The thd bench at every corner and mismatch sample, run at
+       reltol = 3e-4, since the default left a -91 dBc floor at ss_cold.
    * - L2
      - At ss_cold the vocm branch had 27 and 174 mV across its PMOS pair,
        so vocm followed the supply, and it spread from 0.47 to 0.65 V
