@@ -108,12 +108,12 @@ through the 57 um res_high_po alone reads 0.479 V (res low, -40 C) to
 0.679 V (res high, 85 C) in ngspice, a 14% spread from the kit's resistor
 corners. A reference current through one resistor cannot hold vocm within
 30 mV of 0.60 V. The headroom fix is the first recorded attempt at that
-goal. The devices that the filter may use offer no voltage that is steady
-over process and temperature, so a ratio of two resistors would only trade
-the resistor spread for that of the voltage across them. The goal stays in
-signoff/pending. Its cost shows at ss_cold_rclow, where vocm is 0.47 V
-and the outputs reach down to 0.22 V at 0.5 Vpp: the thd bench reads
--74.6 dBc there against -94.6 dBc at tt (``signoff sim
+goal. The MOS devices offer no voltage that is steady over process and
+temperature, so a ratio of two resistors would only trade the resistor
+spread for that of the voltage across them, and note 2.9 takes the voltage
+from the kit's pnp instead. The cost of the spread showed at
+ss_cold_rclow, where vocm was 0.47 V and the outputs reached down to
+0.22 V at 0.5 Vpp: the thd bench read -74.6 dBc there against -94.6 dBc at tt (``signoff sim
 benches/crossings.toml thd --corner ss_cold_rclow``, extracted first
 integrator), still well inside the -50 dBc row and the -60 dBc stretch row.
 
@@ -149,6 +149,67 @@ the slew rate is 60 V/us per side at tt (``benches/blocks/ota_settle.sp``),
 and the int1 bench leaves 3.7 ns at ss_hot and 7.5 ns at ss_cold on the
 extraction. natif_bias now draws 203 uA at tt, and the filter 1.76 mA
 (CI run).
+
+2.9 vocm from a bandgap
+-----------------------
+
+vocm is now set by a current-mode (Banba) bandgap inside natif_bias, which
+replaces MP5 and MPC5 (second recorded attempt at the 0.57 to 0.63 V goal
+of note 2.7). The amplifier holds na at nb, so each core branch carries
+VBE/R1 + VT ln(8)/R0 through the pnp pair QA and QB (1 and 8 units of
+pnp_05v5_W0p68L0p68, one 3 x 3 common-centroid array). MRO copies four
+times that current into MDR and RG, so vr is a ratio of res_high_po
+resistors times a bandgap quantity, and R0 sets the PTAT share that
+flattens vr over temperature. MPF now takes its gate from the core too,
+and MDR has MF's size, so that the follower carries the same current at
+the same density and vocm sits at vr whatever the resistor corner. Three
+hazards were met on the way:
+
+* With both pnps off the core can rest at any current through R1A and
+  R1B alone, where the amplifier sees no difference. A DC sweep found
+  such states at 0.06 to 0.32 V of vocm. R1A is now 5% longer than R1B,
+  so in that state the amplifier pulls vg down until QA conducts.
+* Below about 0.5 V on na the amplifier's inputs leave its range and it
+  carries no current, so a start-up that sensed the core current let the
+  core rest at a low current. MSD copies the amplifier's load current
+  instead, and MSK pulls vg down until the amplifier conducts.
+* The first input pair (lvt, 16 x 1 um) put a second pole near 25 MHz and
+  left 50 degrees of phase margin at ss_cold. At 8 x 0.5 um it leaves 68
+  degrees with the 0.3 pF CC.
+
+The figures below come from the schematic with
+``scripts/block_sim.sh benches/blocks/bias_startup.sp CORNER``. vocm is
+given at the corner's own supply and at 1.62 and 1.98 V. The settling
+margin is the time from vocm staying within 5 mV of its final value to
+the fall of por, after the 100 ns ramp.
+
+============== ========= =============== ============ ========= =========
+Corner         vocm (V)  vocm 1.62/1.98  Change (mV)  Core (uA) Margin
+============== ========= =============== ============ ========= =========
+tt             0.604     0.600 / 0.606   5.5          4.11      111 ns
+ss_hot         0.600     0.600 / 0.605   5.3          3.60      96 ns
+ss_cold        0.601     0.601 / 0.608   6.7          3.83      65 ns
+ff_cold        0.602     0.595 / 0.602   7.1          4.78      110 ns
+ss_cold_hv     0.608     0.601 / 0.608   6.7          3.84      114 ns
+ff_hot_lv      0.597     0.597 / 0.602   5.1          4.49      126 ns
+ss_cold_rclow  0.599     0.599 / 0.607   8.6          5.10      108 ns
+ff_cold_rchigh 0.602     0.597 / 0.602   5.3          3.59      83 ns
+============== ========= =============== ============ ========= =========
+
+vocm therefore lies within 0.595 to 0.608 V at every corner and both
+supply ends, against 0.472 to 0.690 V before. After the 20 us ramp vocm
+settles at least 0.82 us before por falls (ss_cold_rclow). A 1 uA step
+out of vg, with the clock held off, overshoots by 9.6% at ss_cold and
+7.8% at ff_cold (14.9% at ff_cold_rchigh) and settles to 1% within 54 ns.
+The loop opened at vg by Tian's double injection, on the netlisted
+schematic with the break added in a scratch copy, has 36.4 dB of gain,
+a 25.8 MHz crossover and 67.8 degrees of margin at ss_cold, and 40.8 dB,
+29.9 MHz and 69.1 degrees at ff_cold. Every amplifier and mirror device
+stays saturated at ss_cold (1.62 V) and ff_cold (1.98 V), the least
+margin being 111 mV on MAI2 at ss_cold. The tail MAT keeps only 31 mV at
+ss_hot, where na falls to its lowest. natif_bias draws 213.8 uA at tt,
+7.2 uA more than with MP5 and MPC5. The filter benches have not been run
+with the new reference.
 
 3. Benches
 ==========
