@@ -23,13 +23,15 @@ to 24/48 um for CB, 12/24 um for CA and 8/16 um for CIN and CD, which gives
 --------------------------------------------
 
 The switch sweep was extended from 0.3 to 1.3 V down to 0.2 V and read at
-0.22, 0.6, 0.85 and 0.92 V, the real output range once vocm spreads from
-0.51 to 0.66 V (note 2.7). At ss_cold the CB gate's time constant is
-1.73 ns at 0.85 V and 9.6 ns at 0.92 V (``make switch-sweep``, schematic),
-because both halves of the transmission gate are near threshold there. At
-ss_cold vocm is 0.61 V, so the outputs reach 0.86 V and stay on the fast
-side of that knee. At ss_hot, where vocm is highest, the gate is 0.52 ns at
-0.92 V. No gate was changed.
+0.22, 0.6, 0.85 and 0.92 V, the output range while vocm spread from 0.51
+to 0.66 V with the first reference (note 2.7). At ss_cold the CB gate's
+time constant is 1.73 ns at 0.85 V and 9.6 ns at 0.92 V (``make
+switch-sweep``, schematic), because both halves of the transmission gate
+are near threshold there. At ss_cold vocm was 0.61 V, so the outputs
+reached 0.86 V and stayed on the fast side of that knee. At ss_hot the gate
+is 0.52 ns at 0.92 V. No gate was changed. With the bandgap of note 2.9
+vocm stays within 0.595 to 0.608 V, so the outputs reach at most 0.86 V at
+every corner.
 
 2. Leaf cells
 =============
