@@ -96,8 +96,11 @@ foreach run $runs
   let tail1 = v(vdd) - v(xdut.xint1.xota_tail)
   let tail2 = v(vdd) - v(xdut.xint2.xota.tail)
   let tstop = time[length(time) - 1]
-  let half = v(vdd)[length(time) - 1] / 2
-  meas tran release when v(xdut.por) = $&half fall = 1
+  * por can release while a slow ramp is still low, so it is read against
+  * half the supply of the moment
+  let por_above_half = v(xdut.por) - v(vdd) / 2
+  meas tran release when por_above_half = 0 fall = 1
+  meas tran release_vdd_v find v(vdd) at = $&release
   meas tran sum1_cm_peak_v max sum1  from=$&release to=$&tstop
   meas tran sum2_cm_peak_v max sum2  from=$&release to=$&tstop
   meas tran tail1_min_v    min tail1 from=$&release to=$&tstop

@@ -23,15 +23,13 @@ to 24/48 um for CB, 12/24 um for CA and 8/16 um for CIN and CD, which gives
 --------------------------------------------
 
 The switch sweep was extended from 0.3 to 1.3 V down to 0.2 V and read at
-0.22, 0.6, 0.85 and 0.92 V, the output range while vocm spread from 0.51
-to 0.66 V with the first reference (note 2.7). At ss_cold the CB gate's
-time constant is 1.73 ns at 0.85 V and 9.6 ns at 0.92 V (``make
-switch-sweep``, schematic), because both halves of the transmission gate
-are near threshold there. At ss_cold vocm was 0.61 V, so the outputs
-reached 0.86 V and stayed on the fast side of that knee. At ss_hot the gate
-is 0.52 ns at 0.92 V. No gate was changed. With the bandgap of note 2.9
-vocm stays within 0.595 to 0.608 V, so the outputs reach at most 0.86 V at
-every corner.
+0.22, 0.6, 0.85 and 0.92 V, the real output range once vocm spreads from
+0.51 to 0.66 V (note 2.7). At ss_cold the CB gate's time constant is
+1.73 ns at 0.85 V and 9.6 ns at 0.92 V (``make switch-sweep``, schematic),
+because both halves of the transmission gate are near threshold there. At
+ss_cold vocm is 0.61 V, so the outputs reach 0.86 V and stay on the fast
+side of that knee. At ss_hot, where vocm is highest, the gate is 0.52 ns at
+0.92 V. No gate was changed.
 
 2. Leaf cells
 =============
@@ -112,10 +110,11 @@ corners. A reference current through one resistor cannot hold vocm within
 30 mV of 0.60 V. The headroom fix is the first recorded attempt at that
 goal. The MOS devices offer no voltage that is steady over process and
 temperature, so a ratio of two resistors would only trade the resistor
-spread for that of the voltage across them, and note 2.9 takes the voltage
-from the kit's pnp instead. The cost of the spread showed at
-ss_cold_rclow, where vocm was 0.47 V and the outputs reached down to
-0.22 V at 0.5 Vpp: the thd bench read -74.6 dBc there against -94.6 dBc at tt (``signoff sim
+spread for that of the voltage across them. Note 2.9 records a second
+attempt with the kit's pnp, which was withdrawn. The goal stays in
+signoff/pending. Its cost shows at ss_cold_rclow, where vocm is 0.47 V
+and the outputs reach down to 0.22 V at 0.5 Vpp: the thd bench reads
+-74.6 dBc there against -94.6 dBc at tt (``signoff sim
 benches/crossings.toml thd --corner ss_cold_rclow``, extracted first
 integrator), still well inside the -50 dBc row and the -60 dBc stretch row.
 
@@ -152,66 +151,39 @@ and the int1 bench leaves 3.7 ns at ss_hot and 7.5 ns at ss_cold on the
 extraction. natif_bias now draws 203 uA at tt, and the filter 1.76 mA
 (CI run).
 
-2.9 vocm from a bandgap
------------------------
+2.9 vocm from a bandgap, withdrawn
+----------------------------------
 
-vocm is now set by a current-mode (Banba) bandgap inside natif_bias, which
-replaces MP5 and MPC5 (second recorded attempt at the 0.57 to 0.63 V goal
-of note 2.7). The amplifier holds na at nb, so each core branch carries
-VBE/R1 + VT ln(8)/R0 through the pnp pair QA and QB (1 and 8 units of
-pnp_05v5_W0p68L0p68, one 3 x 3 common-centroid array). MRO copies four
-times that current into MDR and RG, so vr is a ratio of res_high_po
-resistors times a bandgap quantity, and R0 sets the PTAT share that
-flattens vr over temperature. MPF now takes its gate from the core too,
-and MDR has MF's size, so that the follower carries the same current at
-the same density and vocm sits at vr whatever the resistor corner. Three
-hazards were met on the way:
+The second recorded attempt at the 0.57 to 0.63 V goal of note 2.7 set vocm
+with a current-mode (Banba) bandgap inside natif_bias in place of MP5 and
+MPC5. An lvt-input amplifier held the two branches of a 1:8 pair of
+pnp_05v5_W0p68L0p68 at one voltage, so each branch carried VBE/R1 +
+VT ln(8)/R0, and a mirror copied four times that current into MDR and RG,
+which made vocm a ratio of res_high_po resistors times a bandgap quantity.
+A start-up device pulled the amplifier's output down until the amplifier
+conducted, and R1A was drawn 5% longer than R1B, because with both pnps
+off the core could rest at any current through R1 alone.
 
-* With both pnps off the core can rest at any current through R1A and
-  R1B alone, where the amplifier sees no difference. A DC sweep found
-  such states at 0.06 to 0.32 V of vocm. R1A is now 5% longer than R1B,
-  so in that state the amplifier pulls vg down until QA conducts.
-* Below about 0.5 V on na the amplifier's inputs leave its range and it
-  carries no current, so a start-up that sensed the core current let the
-  core rest at a low current. MSD copies the amplifier's load current
-  instead, and MSK pulls vg down until the amplifier conducts.
-* The first input pair (lvt, 16 x 1 um) put a second pole near 25 MHz and
-  left 50 degrees of phase margin at ss_cold. At 8 x 0.5 um it leaves 68
-  degrees with the 0.3 pF CC.
+On the schematic (``scripts/block_sim.sh benches/blocks/bias_startup.sp``
+at the four corners and the four crossings) vocm lay within 0.595 to
+0.608 V at every corner and at 1.62 and 1.98 V, against 0.472 to 0.690 V
+with the single resistor, for 7 uA more supply current. The filter's
+pulse bench at tt and its start-up bench at ss_cold passed with it.
 
-The figures below come from the schematic with
-``scripts/block_sim.sh benches/blocks/bias_startup.sp CORNER``. vocm is
-given at the corner's own supply and at 1.62 and 1.98 V. The settling
-margin is the time from vocm staying within 5 mV of its final value to
-the fall of por, after the 100 ns ramp.
-
-============== ========= =============== ============ ========= =========
-Corner         vocm (V)  vocm 1.62/1.98  Change (mV)  Core (uA) Margin
-============== ========= =============== ============ ========= =========
-tt             0.604     0.600 / 0.606   5.5          4.11      111 ns
-ss_hot         0.600     0.600 / 0.605   5.3          3.60      96 ns
-ss_cold        0.601     0.601 / 0.608   6.7          3.83      65 ns
-ff_cold        0.602     0.595 / 0.602   7.1          4.78      110 ns
-ss_cold_hv     0.608     0.601 / 0.608   6.7          3.84      114 ns
-ff_hot_lv      0.597     0.597 / 0.602   5.1          4.49      126 ns
-ss_cold_rclow  0.599     0.599 / 0.607   8.6          5.10      108 ns
-ff_cold_rchigh 0.602     0.597 / 0.602   5.3          3.59      83 ns
-============== ========= =============== ============ ========= =========
-
-vocm therefore lies within 0.595 to 0.608 V at every corner and both
-supply ends, against 0.472 to 0.690 V before. After the 20 us ramp vocm
-settles at least 0.82 us before por falls (ss_cold_rclow). A 1 uA step
-out of vg, with the clock held off, overshoots by 9.6% at ss_cold and
-7.8% at ff_cold (14.9% at ff_cold_rchigh) and settles to 1% within 54 ns.
-The loop opened at vg by Tian's double injection, on the netlisted
-schematic with the break added in a scratch copy, has 36.4 dB of gain,
-a 25.8 MHz crossover and 67.8 degrees of margin at ss_cold, and 40.8 dB,
-29.9 MHz and 69.1 degrees at ff_cold. Every amplifier and mirror device
-stays saturated at ss_cold (1.62 V) and ff_cold (1.98 V), the least
-margin being 111 mV on MAI2 at ss_cold. The tail MAT keeps only 31 mV at
-ss_hot, where na falls to its lowest. natif_bias draws 213.8 uA at tt,
-7.2 uA more than with MP5 and MPC5. The filter benches have not been run
-with the new reference.
+A review of the change, which ran natif_bias alone from a 100 ns ramp with
+the clock held off and none of the bench's loads, found a second stable
+state at ss_hot and at tt (1.62 V). There the start-up device holds the
+amplifier's output at 0 V, the core runs at full current, the amplifier's
+tail collapses to 27 uV so that the start-up never lets go, vocm stands at
+0.80 to 0.81 V and natif_bias draws 439 to 466 uA. A plain operating point
+at ss_hot lands on the same state. The review also read vocm moving from
+0.600 to 0.691 V at ss_hot for a 1 uA step out of the amplifier's output,
+so the loop's DC gain is too low to hold 30 mV against leakage or offset
+currents of that order. The bandgap was withdrawn, and natif_bias is back
+to the reference current through RG. A third attempt needs a start-up
+that releases on the core current, not only the amplifier's, an amplifier
+with more DC gain, and an operating-point check without loads or clock in
+the block deck.
 
 3. Benches
 ==========

@@ -190,6 +190,17 @@ A1 is a change to the plan made while the first integrator was drawn.
        1.76 mA at tt against the 2.4 mA limit.
      - The int1 bench at every corner (signoff/natif_int1.toml), the
        settle and loop benches, and idd at tt.
+   * - A2
+     - A current-mode bandgap for vocm, tried in natif_bias, held vocm at
+       0.595 to 0.608 V at every corner, but run alone from a 100 ns ramp
+       with the clock held off it settled at ss_hot and tt in a second
+       state, with its start-up device held on, vocm at 0.80 to 0.81 V
+       and 439 to 466 uA drawn. A 1 uA step out of its amplifier's output
+       moved vocm by 91 mV at ss_hot.
+     - serious
+     - Withdrawn before it landed. vocm stays a reference current
+       through RG, and its goal stays in signoff/pending.
+     - Design note 2.9.
 
 3. Recorded runs
 ================

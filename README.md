@@ -1,6 +1,6 @@
 # NATIF
 
-NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the reference vicm, vocm from a small current-mode bandgap, and a power-on reset that is counted on the clock. The first integrator is drawn in Magic, and every bench of the filter simulates its extracted layout.
+NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF channel of a short-range radio receiver on SKY130. It is centred at 1.00 MHz with a Q of 5 and clocked at 10.24 MHz, and its response is set by capacitor ratios and the clock alone. Two bilinear integrators, whose input capacitors take charge on both clock phases, form the recursive two-integrator loop of Young, Hodges and Gray. Each integrator has a folded-cascode OTA with PMOS inputs and its own switched-capacitor common-mode feedback. A cross-coupled NOR generator makes the non-overlapping phases and their early versions for bottom-plate sampling, and a wide-swing cascode bias, fed by a 10 uA reference current, makes the bias voltages, the references vicm and vocm, and a power-on reset that is counted on the clock. The first integrator is drawn in Magic, and every bench of the filter simulates its extracted layout.
 
 ```
                  +----------------------------------------------+
