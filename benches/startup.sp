@@ -97,9 +97,11 @@ foreach run $runs
   let tail2 = v(vdd) - v(xdut.xint2.xota.tail)
   let tstop = time[length(time) - 1]
   * por can release while a slow ramp is still low, so it is read against
-  * half the supply of the moment
+  * half the supply of the moment. It can also rise and fall again during
+  * that ramp, and below a few hundred millivolts it wanders about half the
+  * supply, so the release that counts is its last fall.
   let por_above_half = v(xdut.por) - v(vdd) / 2
-  meas tran release when por_above_half = 0 fall = 1
+  meas tran release when por_above_half = 0 fall = last
   meas tran release_vdd_v find v(vdd) at = $&release
   meas tran sum1_cm_peak_v max sum1  from=$&release to=$&tstop
   meas tran sum2_cm_peak_v max sum2  from=$&release to=$&tstop

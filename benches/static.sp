@@ -22,7 +22,9 @@ set wr_singlescale
 set wr_vecnames
 let tper = 1 / 10.24e6
 let settled = 29
-tran 0.5n 3.05u
+* Steps of at most 0.2 ns carry the clock edges of the extracted integrator,
+* where a free step stalled at ff_cold on p2e
+tran 0.5n 3.05u 0 0.2n
 foreach node s1p s1n s2p s2n x1p x1n x2p x2n c1 c2
   alter lhold$node = 1e9
 end

@@ -427,6 +427,22 @@ because the extraction puts 0.55 pF on each summing node, which lowers the
 feedback factor and loads the output (note 2.8, ``signoff sim`` loop, tt). The phase margin rose from
 79.5 to 82.3 degrees.
 
+3.20 Held-network transient stalls at clock edges
+-------------------------------------------------
+
+With the open view of the drawn integrator the loop bench stalled again,
+at 0.34 us on p2e at ff_cold in CI's run and at 0.59 us on an OTA2 source
+at ff_cold_rchigh in ``make crossings``, both with "timestep too small" on
+a clock edge. Several one-corner mends passed where they were tried and
+failed elsewhere. reltol = 1e-3 ran both failing corners, but with 10 aF
+on every node added it stalled at 2.9 to 3.05 us at ss_cold_rclow and
+ff_cold_rchigh, and the 10 aF with reltol = 2e-3 stalled at ff_hot_lv and
+ss_cold. A largest step of 0.2 ns with the deck's own options ran at all
+eight corners and crossings, by hand from the decks that signoff wrote,
+and read the same margins (ff_cold 79.6 degrees for OTA1 in phase 2, as
+with each of the other mends). The deck now limits the step. A loop run
+takes 6 to 8 minutes of one core in place of about 3.
+
 4. Measurement known answers
 ============================
 
