@@ -524,3 +524,74 @@ added a label and port numbers. A clean build was right, but a patched copy
 built over an old one was not, and the first run of the layout fault
 reported shorts that the fault does not make. Every block script now starts
 from ``start_cell`` in ``layout/draw.tcl``, which clears the cell.
+
+7. Model
+========
+
+7.1 Tasks of the testbench refused by Icarus
+--------------------------------------------
+
+Icarus 13 stopped at elaboration with "sorry" for a task port with an
+unpacked dimension (the flags of the parameters seen in one set) and for a
+``ref`` port (the clock that one task should drive). The flags are a
+packed vector, and the phase task takes the phase number. Icarus also warns
+that a real variable in ``always_ff`` cannot be synthesised, so the model
+uses plain ``always`` blocks.
+
+7.2 vvp reports $fatal on stdout
+--------------------------------
+
+A testbench that stops on ``$fatal`` exits 1, but vvp prints the message on
+stdout and leaves stderr empty. ``scripts/model_run.py`` takes the line
+that starts with FATAL from stdout, so that a failed run names its cause.
+
+7.3 Yosys cannot read the model
+-------------------------------
+
+``read_slang`` in Yosys 0.69 fails an internal assertion on the real ports
+of natif_model, because its elaboration handles only bit-stream types. The
+model is checked with ``verilator --lint-only -Wall`` instead, which passes
+with no warning. The testbench alone draws warnings for its scan targets
+and its delays computed at run time.
+
+7.4 Leak of a finite gain
+-------------------------
+
+The first test of A0 = 40 dB expected Q to fall by about 0.46, counting
+CF/A0 as a leak. The charge balance shows that CF's share only scales the
+integrator gain, and the leak is the branch capacitors over A0. Each leak L
+adds L/2G to d, 0.0038 in all, and Q falls from 4.979 to 4.708 while f0
+falls from 1.0010 to 0.9905 MHz. The model agrees with the closed form to
+within 1e-13.
+
+7.5 Capacitor spread below the plan
+-----------------------------------
+
+The kit draws every cap_mim_m3_1 instance with 2.8% over the square root of
+its area in um2. The drawn unit is 4.85 um square, and the kit's metal3
+bias of -0.025 um makes it 4.825 um, which gives 0.58% a unit against the
+0.56% of a 5 um square. The model draws every unit of both sides on its own
+(seed 7, 1000 draws). The 3-sigma spreads are given in the following table,
+with a hand estimate from the log sensitivities of the poles and
+sigma/sqrt(N) for a branch of N units. f0 moves by 0.469 times the relative
+change of CB and CA and by -0.469 times that of CF1 and CF2. Q moves by -1.0
+for CD, 0.56 for CB and CA, 0.44 for CF1 and -0.56 for CF2.
+
++------------------------------+----------+----------+
+| Case                         | f0       | Q        |
++==============================+==========+==========+
+| Plan                         | 0.44%    | 1.0%     |
++------------------------------+----------+----------+
+| Hand estimate, one side      | 0.391%   | 0.986%   |
++------------------------------+----------+----------+
+| Model, both sides drawn same | 0.392%   | 0.961%   |
++------------------------------+----------+----------+
+| Hand estimate, two sides     | 0.276%   | 0.697%   |
++------------------------------+----------+----------+
+| Model, two sides             | 0.271%   | 0.689%   |
++------------------------------+----------+----------+
+
+The differential loop follows the mean of the two sides, which divides the
+spread of one side by the square root of two. The plan's figures are close
+to those of one side, so the model's spread is the lower one. With a unit sigma of 0
+the spread is below 1e-13%, the round-off of the fit.

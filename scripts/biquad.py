@@ -81,13 +81,21 @@ def pole_figures(a, fs=FS):
     return f0, q
 
 
-def gain_db(b, a, frequency, fs=FS):
-    """Gain for a continuous input, with the (1 + z^-1/2) of the two samples."""
+def response(b, a, frequency, fs=FS):
+    """x1/u for a continuous input, with the (1 + z^-1/2) of the two samples.
+
+    The phase refers to the end of phase 2, where u[n] is sampled.
+    """
     z_inverse = np.exp(-2j * math.pi * frequency / fs)
     half = np.exp(-1j * math.pi * frequency / fs)
     numerator = np.polyval(b[::-1], z_inverse)
     denominator = np.polyval(a[::-1], z_inverse)
-    return 20 * math.log10(abs(numerator / denominator * (1 + half)))
+    return numerator / denominator * (1 + half)
+
+
+def gain_db(b, a, frequency, fs=FS):
+    """Gain for a continuous input in dB."""
+    return 20 * math.log10(abs(response(b, a, frequency, fs)))
 
 
 def centre(b, a, fs=FS):

@@ -43,7 +43,7 @@ Rows not yet met, and parts not yet built, are listed with their reasons in `sig
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
+The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
 
 ```
 make netlist layout
@@ -54,6 +54,13 @@ Run the tests of the measurement scripts:
 
 ```
 make test
+```
+
+The real-number model of the loop (`model/natif_model.sv`) is run in Icarus by `scripts/model_run.py`, which writes its files into the folder given. It prints f0, Q and the gain of the pulse fit, or the spread of f0 and Q over 1000 draws of the capacitor units:
+
+```
+python3 scripts/model_run.py pulse build/model
+python3 scripts/model_run.py montecarlo build/model
 ```
 
 `make signoff` runs the filter's sign-off, as `.ci/run` does after the tests and the drawn integrator's own sign-off. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`.
@@ -94,6 +101,7 @@ The loop and noise benches run the same deck on the filter written out in `bench
 | `xschem/` | Leaf cells: natif_ota, natif_cmfb, natif_array1, natif_array2, natif_clkgen, natif_bias. The two arrays are written by `scripts/gen_arrays.py`. |
 | `spice/` | natif_int1, natif_int1_open, natif_int2 and natif_filter, written by hand |
 | `layout/` | The Magic scripts of the drawn first integrator and of its extraction |
+| `model/` | The real-number model of the two integrators and its testbench |
 | `benches/` | The sign-off benches, `benches/blocks/` for the leaf cells' own decks, and `benches/crossings.toml` for the crossing corners |
 | `scripts/` | Measurement scripts, the array generator, the block runner and the layout picture |
 | `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
