@@ -53,18 +53,27 @@ xbias  vbp vbpc vbnc vbn vbref vicm vdd 0 standin_bias
 xota   sp sn op on cmfb vbp vbpc vbnc vbn vdd 0 natif_ota
 xcmfb  op on cmfb vocm vbref 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
-* Network, CMFB switches held in phase 2
-cfp    op sn   2.95p
-cfn    on sp   2.95p
-cbp    sp dp   1.4p
-cbn    sn dn   1.4p
-clp    op 0    1.4p
-cln    on 0    1.4p
-cd     op on   0.2p
+* Network, CMFB switches held in phase 2. OTA1's by default; the model
+* bench sets OTA2's and the integrating window of its corner.
+.param cfeed   = 2.95p
+.param cbranch = 1.4p
+.param cload   = 1.4p
+.param cdiff   = 0.2p
+.param window  = 46.5n
+.param vstep   = {0.125*cfeed/cbranch}
+.csparam window = {window}
+
+cfp    op sn   {cfeed}
+cfn    on sp   {cfeed}
+cbp    sp dp   {cbranch}
+cbn    sn dn   {cbranch}
+clp    op 0    {cload}
+cln    on 0    {cload}
+cd     op on   {cdiff}
 
 * Branch drive, 0.25 V differential output step, then 0.5 V back for slew
-vstepp dpx vicm pwl(0 0 5n 0 5.2n  0.2636 55n  0.2636 55.2n -0.2636)
-vstepn dnx vicm pwl(0 0 5n 0 5.2n -0.2636 55n -0.2636 55.2n  0.2636)
+vstepp dpx vicm pwl(0 0 5n 0 5.2n {vstep} 55n {vstep} 55.2n {-vstep})
+vstepn dnx vicm pwl(0 0 5n 0 5.2n {-vstep} 55n {-vstep} 55.2n {vstep})
 rdp    dpx dp  200
 rdn    dnx dn  200
 
@@ -117,6 +126,11 @@ let tmp = (tlast - 5n)*1e9
 echo "tsettle_ns = $&tmp"
 let tmp = vfinal - vstart
 echo "step_v = $&tmp"
+* Part of the step still missing when the window closes
+let twindow = 5n + window
+meas tran vwindow find vod at=$&twindow
+let tmp = abs(vfinal - vwindow)/abs(vfinal - vstart)
+echo "settle_error = $&tmp"
 * Slew per side, after the input edge of the back step
 let srp = abs(deriv(v(op)))
 let srn = abs(deriv(v(on)))
