@@ -110,8 +110,8 @@ corners. A reference current through one resistor cannot hold vocm within
 30 mV of 0.60 V. The headroom fix is the first recorded attempt at that
 goal. The MOS devices offer no voltage that is steady over process and
 temperature, so a ratio of two resistors would only trade the resistor
-spread for that of the voltage across them. Note 2.9 records a second
-attempt with the kit's pnp, which was withdrawn. The goal stays in
+spread for that of the voltage across them. Notes 2.9 and 2.10 record a
+second and a third attempt with the kit's pnp, both withdrawn. The goal stays in
 signoff/pending. Its cost shows at ss_cold_rclow, where vocm is 0.47 V
 and the outputs reach down to 0.22 V at 0.5 Vpp: the thd bench reads
 -74.6 dBc there against -94.6 dBc at tt (``signoff sim
@@ -184,6 +184,88 @@ to the reference current through RG. A third attempt needs a start-up
 that releases on the core current, not only the amplifier's, an amplifier
 with more DC gain, and an operating-point check without loads or clock in
 the block deck.
+
+2.10 vocm bandgap with a two-stage amplifier, withdrawn
+-------------------------------------------------------
+
+The third recorded attempt at the 0.57 to 0.63 V goal of note 2.7 kept the
+core of note 2.9 (QA and QB, R0, R1A and R1B, MRA, MRB and MRO into MDR and
+RG) and changed what the review found. The amplifier gained a second stage,
+MA2 (16 x 1 um pfet) with the sink MAS (as MAT), and a Miller capacitor CC
+with RZ in series. The inputs were swapped, since MA2 inverts. The start-up
+reads the core current itself. MSD, half of MRA, lifts su against the
+0.5 uA of MSL, and below about a third of the normal branch current MSK
+pulls vg down while MSO holds MA2 off. The schematic is in commit 591e6d7.
+The new block deck ``benches/blocks/bias_alone.sp`` runs natif_bias with no
+clock and no loads, as a plain operating point and after a 100 ns ramp at
+1.62, 1.8 and 1.98 V, and then steps 1 uA out of and into vg.
+
+The figures below come from the schematic of that commit
+(``scripts/block_sim.sh benches/blocks/bias_alone.sp CORNER``). vocm and
+the cell's current, iref included, are given over the three supplies and
+both kinds of run.
+
+============== ================ ================= ===========================
+Corner         vocm (V)         Current (uA)      vocm for -1/+1 uA (mV)
+============== ================ ================= ===========================
+tt             0.604 to 0.608   213 to 242        +0.9 / -1.0
+ss_hot         0.603 to 0.608   209 to 218        +1.1 / -1.3
+ss_cold        0.604 to 0.610   204 to 219        +1.2 / -1.4
+ff_cold        0.601 to 0.605   219 to 231        +0.7 / -0.8
+ss_cold_hv     0.604 to 0.610   204 to 219        +0.7 / -0.8
+ff_hot_lv      0.601 to 0.606   222 to 230        +1.1 / -1.3
+ss_cold_rclow  0.605 to 0.611   223 to 235        +1.2 / -2.8
+ff_cold_rchigh 0.600 to 0.604   201 to 381        +0.7 / -0.8
+============== ================ ================= ===========================
+
+The second state is gone, and the loop holds vocm within 3 mV for 1 uA at
+vg, against 91 mV before. The 381 uA at ff_cold_rchigh (1.98 V) is an
+operating point whose reset counter rests at its metastable point, with
+q3 at 0.91 V and the por driver and the counter gates conducting. The
+vocm reference is in its normal state there. The deck leaves out the por
+driver's current for that reason, but not that of the counter's gates.
+
+The attempt failed on its transient. In ``benches/blocks/bias_startup.sp``
+with the clock and the bench's loads (same commit, schematic), the loop
+rings after the start-up lets go. vocm settles 67 to 1151 ns after por
+falls at seven corners (tt 243 ns, ss_cold 67 ns, ss_cold_hv 1151 ns). At
+ff_cold_rchigh vocm is still at 0.37 V after 3 us, and at ss_cold_rclow
+with 1.98 V at 0.18 V. Where the loop has settled, vocm is 0.601 to
+0.610 V, moves by 4.4 to 5.3 mV between 1.62 and 1.98 V, and leaves 0.32
+to 0.73 V of headroom, and natif_bias draws 204 to 231 uA with the bench's
+loads.
+
+The cause is the loop's large-signal path. MSK takes the core to full current, and the amplifier
+then drives it back past the start-up threshold to where both pnps are
+off. There R1 (300 kohm) and the pnp and gate capacitance give a time
+constant of roughly 0.5 us (hand estimate), so the core returns slowly and
+the start-up takes over again. Other compensations were tried at tt on
+edited copies of the netlist. The table below gives when vocm settled
+against the fall of por.
+
+================================= =============================
+CC, RZ and amplifier              vocm settled after por falls
+================================= =============================
+1 pF, 20 kohm, MSD a quarter      not within 3 us (0.42 V)
+1.9 pF, 20 kohm                   2011 ns
+1.9 pF, 10 kohm                   424 ns
+1.9 pF, 5 kohm                    400 ns
+3.2 pF, 5 kohm (commit 591e6d7)   243 ns
+1 pF, 20 kohm, twice the current  not within 3 us
+1 pF, 10 kohm, twice the current  134 ns
+================================= =============================
+
+The filter's benches still met their rows with the committed schematic
+(``signoff sim signoff/natif.toml``, natif_bias from the schematic):
+cm_startup 4.82 cycles at ss_cold and 4.33 cycles at ss_hot, and at tt f0
+0.9989 MHz, gain 0.29 dB and idd 1.774 mA.
+
+natif_bias is back to the reference current through RG, and
+``bias_alone.sp`` keeps the state checks without the step. It flags vocm
+wherever the resistor leaves the goal. A fourth attempt needs the loop
+gain read by Tian's injection over the whole range of core current, from
+pnps off to full current, and a start-up that feeds a limited current into
+the core instead of taking vg to ground.
 
 3. Benches
 ==========

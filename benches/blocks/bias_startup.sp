@@ -9,7 +9,6 @@
 .param tper  = {1/fclk}
 .param tramp = 100n
 .param tclk  = 0
-.param istep = 0
 .csparam tper  = {tper}
 .csparam tramp = {tramp}
 .csparam vmid  = {vdd/2}
@@ -51,9 +50,6 @@ cvbpc  vbpc  0 1.7p
 cvbref vbref 0 1.3p
 cpor   por   0 0.3p
 
-* Step into the vocm reference's gate line, off unless istep is set
-istep xbias.vg 0 pulse(0 {istep} 2u 1n 1n 10u 20u)
-
 * One OTA sink, source and input finger at the OTA's densities. They report
 * the drain voltages that the bias sets in the cells it feeds.
 xsn  sd  vbn  vss vss sky130_fd_pr__nfet_01v8 W=8  L=1   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
@@ -73,7 +69,7 @@ vfin fin 0 0.3
 set num_threads=1
 save v(vbp) v(vbpc) v(vbnc) v(vbn) v(vbref) v(vicm) v(vocm) v(por) v(iref)
 + v(xbias.good) v(vdd) v(sd) v(pd) v(tl) i(vmb) i(vsnk) i(vsrc)
-+ v(xbias.vg) v(xbias.na) v(xbias.nb) v(xbias.xr) @m.xbias.xmra.msky130_fd_pr__pfet_01v8[id]
++ v(xbias.xg) v(xbias.xr)
 
 * clock running from the end of the ramp
 let tstop = 3u
@@ -93,8 +89,8 @@ meas tran vsource avg v(pd)    from=$&tend to=$&tstop
 meas tran isource avg i(vsrc)  from=$&tend to=$&tstop
 meas tran vtail   avg v(tl)    from=$&tend to=$&tstop
 meas tran vddend  avg v(vdd)   from=$&tend to=$&tstop
+meas tran vxg     avg v(xbias.xg) from=$&tend to=$&tstop
 meas tran vxr     avg v(xbias.xr) from=$&tend to=$&tstop
-meas tran iref_branch avg @m.xbias.xmra.msky130_fd_pr__pfet_01v8[id] from=$&tend to=$&tstop
 meas tran iref_peak_v max v(iref)
 meas tran tgood   when v(xbias.good)=$&vmid rise=1
 meas tran tpor    when v(por)=$&vmid fall=1
@@ -109,12 +105,9 @@ let tail_v         = vddend - vtail
 let good_ns        = tgood*1e9
 let por_release_ns = (tpor - tramp)*1e9
 let por_periods    = (tpor - tgood)/tper
+let vocm_source_v  = vddend - vxg
+let vocm_cascode_v = vxg - vxr
 let vocm_headroom_v = vddend - vxr
-let core_branch_ua  = iref_branch*1e6
-let vocm_error      = abs(v(vocm) - vocm_v)
-meas tran tvocm when vocm_error=5m fall=last
-let vocm_settle_ns  = (tvocm - tramp)*1e9
-let vocm_por_margin_ns = (tpor - tvocm)*1e9
 echo ibias_ua = $&ibias_ua
 echo sink_drain_v = $&sink_drain_v
 echo sink_ua = $&sink_ua
@@ -124,10 +117,9 @@ echo tail_v = $&tail_v
 echo good_ns = $&good_ns
 echo por_release_ns = $&por_release_ns
 echo por_periods = $&por_periods
+echo vocm_source_v = $&vocm_source_v
+echo vocm_cascode_v = $&vocm_cascode_v
 echo vocm_headroom_v = $&vocm_headroom_v
-echo core_branch_ua = $&core_branch_ua
-echo vocm_settle_ns = $&vocm_settle_ns
-echo vocm_por_margin_ns = $&vocm_por_margin_ns
 
 * clock held off for 10 us after the ramp
 alterparam tclk = 10u
@@ -139,42 +131,6 @@ meas tran por_hold_min_v min v(por) from=$&tramp to=$&thold
 meas tran tpor_late when v(por)=$&vmid fall=1
 let por_release_late_ns = (tpor_late - tramp)*1e9
 echo por_release_late_ns = $&por_release_late_ns
-
-* 20 us ramp, clock from the end of the ramp
-alterparam tclk  = 0
-alterparam tramp = 20u
-reset
-let tstop = tramp + 3u
-tran 0.5n $&tstop uic
-let tend = tstop - tper
-meas tran vocm_slow_v avg v(vocm) from=$&tend to=$&tstop
-meas tran tpor_slow when v(por)=$&vmid fall=1
-let vocm_error = abs(v(vocm) - vocm_slow_v)
-meas tran tvocm_slow when vocm_error=5m fall=last
-let vocm_slow_por_margin_ns = (tpor_slow - tvocm_slow)*1e9
-echo vocm_slow_por_margin_ns = $&vocm_slow_por_margin_ns
-
-* reference loop step, 1 uA out of vg, clock held off
-alterparam tramp = 100n
-alterparam tclk  = 10u
-alterparam istep = 1u
-reset
-tran 0.5n 3u uic
-meas tran vg_before avg v(xbias.vg) from=1.9u to=2u
-meas tran vg_after  avg v(xbias.vg) from=2.9u to=3u
-meas tran vg_peak   min v(xbias.vg) from=2u to=2.9u
-meas tran vocm_step_peak max v(vocm) from=2u to=2.9u
-meas tran vocm_step_end  avg v(vocm) from=2.9u to=3u
-let vg_step_mv       = 1000*(vg_after - vg_before)
-let vg_overshoot_pct = 100*(vg_peak - vg_after)/(vg_after - vg_before)
-let vg_error         = abs(v(xbias.vg) - vg_after)
-let vg_band          = 0.01*abs(vg_after - vg_before)
-meas tran tvg_settle when vg_error=$&vg_band fall=last
-let vg_settle_ns     = (tvg_settle - 2u)*1e9
-echo vg_step_mv = $&vg_step_mv
-echo vg_overshoot_pct = $&vg_overshoot_pct
-echo vg_settle_ns = $&vg_settle_ns
-alterparam istep = 0
 
 * vocm at both ends of the supply range
 alterparam tclk = 0
