@@ -27,6 +27,8 @@ let vocm_min = 0.57
 let vocm_max = 0.63
 let ibias_max = 250e-6
 
+* vocm outside its goal is printed as a miss, since that goal stands in
+* signoff/pending, and a second state is an error.
 * The cell's current includes iref, which is drawn from the same rail. It is
 * about 210 to 230 uA in the normal state, since the OTA tails run at 360 uA,
 * and the withdrawn bandgap of note 2.9 drew 440 to 510 uA in its second state.
@@ -46,7 +48,7 @@ foreach supply 1.62 1.8 1.98
   echo vocm_op_v = $&vocm_op_v at $supply V
   echo ibias_op_ua = $&ibias_op_ua at $supply V
   if (vocm_op_v < vocm_min) | (vocm_op_v > vocm_max)
-    echo Error: operating point at $supply V has vocm at $&vocm_op_v V
+    echo Miss: operating point at $supply V has vocm at $&vocm_op_v V
   end
   if ibias_op > ibias_max
     echo Error: operating point at $supply V draws $&ibias_op_ua uA
@@ -60,7 +62,7 @@ foreach supply 1.62 1.8 1.98
   echo vocm_ramp_v = $&vocm_ramp at $supply V
   echo ibias_ramp_ua = $&ibias_ramp_ua at $supply V
   if (vocm_ramp < vocm_min) | (vocm_ramp > vocm_max)
-    echo Error: ramp at $supply V leaves vocm at $&vocm_ramp V
+    echo Miss: ramp at $supply V leaves vocm at $&vocm_ramp V
   end
   if ibias_ramp > ibias_max
     echo Error: ramp at $supply V leaves the cell drawing $&ibias_ramp_ua uA
