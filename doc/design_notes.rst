@@ -525,6 +525,22 @@ and read the same margins (ff_cold 79.6 degrees for OTA1 in phase 2, as
 with each of the other mends). The deck now limits the step. A loop run
 takes 6 to 8 minutes of one core in place of about 3.
 
+3.21 Reset released twice during a slow ramp
+--------------------------------------------
+
+The startup bench measured the release of por as its first fall below half
+the supply, and during the 20 us ramp at ff_hot_lv it read 0.05 V, where por
+only wanders about vdd/2. The waveform (``make crossings``, ff_hot_lv, slow
+ramp) shows por rising near 0.45 V, falling near 0.70 V, rising again near
+0.97 V and falling for good at 12.1 us, 0.98 V. At those supplies the
+bias-good detector trips and the clock, which follows the supply, counts its
+two p1 periods. The bench now reads the last fall, which lies at 0.98 V at
+ff_hot_lv and 1.23 V at ss_cold_rclow, and at the full supply elsewhere. In
+every case the output common mode is within 10 mV of its final value by the
+end of the ramp, so the row is met, but the reset does not hold the
+filter until the supply is near its working range. A detector that also
+watches the supply would fix it and is not built.
+
 4. Measurement known answers
 ============================
 
@@ -693,3 +709,22 @@ The differential loop follows the mean of the two sides, which divides the
 spread of one side by the square root of two. The plan's figures are close
 to those of one side, so the model's spread is the lower one. With a unit sigma of 0
 the spread is below 1e-13%, the round-off of the fit.
+
+7.6 Model against the transistors
+---------------------------------
+
+The model bench (``signoff sim signoff/natif.toml model``, extracted first
+integrator) reads the OTA's DC gain from the ota_loop block deck (64.3 dB at
+ss_hot to 69.9 dB at ff_cold), the integrating window from the clock
+generator's deck (45.4 to 47.2 ns) and the settling error at the end of that
+window from the ota_settle deck in each OTA's phase-2 network. The settling
+error reads 0 to 2.5e-5, at the floor of that deck's holding inductors, so it
+moves f0 by under 1e-5. The model's f0 lies 0.16% (tt) to 0.23% (ss_cold)
+above the transistor fit at every corner, against the 0.5% allowed. The
+model's own f0 lies 0.04% below the ideal 1.0010 MHz, which is what the
+40 dB case of note 7.4 gives when scaled by 1/A0 to 67 dB. Of the 0.16% at
+tt, 0.10% comes with the extraction: the pulse fit reads 0.9999 MHz on the
+schematic leaves (``signoff sim signoff/natif.toml pulse --corner tt
+--schematic``) and 0.9989 MHz with the drawn integrator, and the model reads
+only the MIM units, not the wiring between them. The cause of the rest was
+not isolated.

@@ -123,7 +123,8 @@ that covers it.
 The landed schematic filter was reviewed against the specification, with
 three benches run at crossing corners. The findings below were shown with
 numbers, and the table gives the fix and the test or run that covers each.
-A1 is a change to the plan made while the first integrator was drawn.
+A1 is a change to the plan made while the first integrator was drawn, and M1
+was found when the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +202,16 @@ A1 is a change to the plan made while the first integrator was drawn.
      - Withdrawn before it landed. vocm stays a reference current
        through RG, and its goal stays in signoff/pending.
      - Design note 2.9.
+   * - M1
+     - The plan's 3-sigma capacitor-ratio spread (0.44% on f0 and 1.0% on
+       Q) is that of one side. The differential loop follows the mean of
+       its two sides, and the model, which draws every unit of both sides,
+       reads 0.27% and 0.69%.
+     - minor
+     - The f0 and q rows use the model's own spread, drawn from the
+       netlist under test at each corner.
+     - ``tests/test_model.py`` (hand estimate within 10%), the model bench
+       at every corner, design note 7.5.
 
 3. Recorded runs
 ================
@@ -242,14 +253,17 @@ so. Their results are recorded here.
        ff_cold_rchigh), filter benches on the extracted first integrator
      - Every block deck ran at the four crossings: OTA gain 64.5 dB or more
        and phase margin 71.5 degrees or more (block deck, stand-in bias),
-       CMFB settling within 3.6 periods, clock edges 0.36 ns or faster, vocm
-       0.472 to 0.690 V. On the filter: f0 0.99816 to 0.99954 MHz, gain
-       0.230 to 0.288 dB, f0 at 20.48 MHz 1.9955 to 1.9991 MHz, supply
-       current 1.73 to 1.79 mA, common-mode start-up 4.33 cycles or fewer
-       (ss_cold_rclow), phase margins 77.4 degrees or more. The loop bench
-       did not converge at ff_cold_rchigh (design note 3.16); rerun with the
-       mended deck (``signoff sim benches/crossings.toml loop --corner
-       ff_cold_rchigh``) it gives 79.7 degrees. All figures are in
+       CMFB settling within 3.6 periods, clock edges 0.36 ns or faster,
+       integrating window 45.4 ns or more, vocm 0.472 to 0.690 V and
+       natif_bias 192 to 213 uA with no second state when run alone. On the
+       filter: f0 0.99815 to 0.99954 MHz, gain 0.232 to 0.292 dB, f0 at
+       20.48 MHz 1.9952 to 1.9991 MHz, supply current 1.73 to 1.79 mA,
+       common-mode start-up 4.33 cycles or fewer (ss_cold_rclow), phase
+       margins 80.3 degrees or more and common-mode margins 80.9 degrees or
+       more. The loop bench first stalled at ff_cold_rchigh (design notes
+       3.16 and 3.20) and runs there with the mended deck. During the 20 us
+       ramp the reset released for the last time at 0.98 V (ff_hot_lv) and
+       1.23 V (ss_cold_rclow), design note 3.21. All figures are in
        ``doc/crossings.txt``.
    * - L2
      - ``signoff sim benches/crossings.toml thd --corner ss_cold_rclow``,
