@@ -532,9 +532,10 @@ The startup bench measured the release of por as its first fall below half
 the supply, and during the 20 us ramp at ff_hot_lv it read 0.05 V, where por
 only wanders about vdd/2. The waveform (``make crossings``, ff_hot_lv, slow
 ramp) shows por rising near 0.45 V, falling near 0.70 V, rising again near
-0.97 V and falling for good at 12.1 us, 0.98 V. At those supplies the
-bias-good detector trips and the clock, which follows the supply, counts its
-two p1 periods. The bench now reads the last fall, which lies at 0.98 V at
+0.97 V and falling for good at 12.1 us, 0.98 V. The cause was not traced.
+The bias-good detector and the clock, which follows the supply, both run
+at well under 1 V, so the two counted p1 periods can pass before the bias
+is near its working point. The bench now reads the last fall, which lies at 0.98 V at
 ff_hot_lv and 1.23 V at ss_cold_rclow, and at the full supply elsewhere. In
 every case the output common mode is within 10 mV of its final value by the
 end of the ramp, so the row is met, but the reset does not hold the
