@@ -16,7 +16,8 @@ EXTRACTED := natif_int1 natif_int1_open
 BENCH    ?= pulse
 CORNER   ?= tt
 
-.PHONY: all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock clean
+.PHONY: all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock \
+        sweep montecarlo mismatch-transistors fast-clock-model plots clean
 
 all: netlist
 
@@ -125,6 +126,67 @@ pulse-shift: netlist layout
 
 fast-clock: netlist layout
 	signoff sim signoff/natif.toml pulse settle --corner ss_hot,ss_cold --at fclk=20.48e6 --out build/fast-clock
+
+# ------------------------------------------------------------------------------
+# Sweeps and typical curves, with results recorded under doc/
+# ------------------------------------------------------------------------------
+
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_TT      := build/sweep/spec/model/tt/model.json
+THD_TT        := build/thd/spec/thd/tt/thd.txt
+SWEEPS        := OMP_NUM_THREADS=1 $(PYTHON) scripts/sweeps.py
+
+# signoff empties its --out folder, so each run's log is kept beside it. A
+# failed corner is recorded in the table too, and fails the target at the end.
+sweep: netlist layout
+	@mkdir -p build
+	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml model -j 3 --out build/sweep \
+	    --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) > build/sweep.log 2>&1; \
+	status=$$?; cat build/sweep.log; \
+	$(SWEEPS) response --log build/sweep.log --runs build/sweep/spec/model --corners $(SWEEP_CORNERS) \
+	    --run "written by make sweep with scripts/sweeps.py from signoff sim signoff/natif.toml model (build/sweep)" \
+	    --out doc/model_sweep.txt --scratch build/sweeps/response || status=1; \
+	exit $$status
+
+$(MODEL_TT):
+	$(MAKE) sweep || test -f $@
+
+montecarlo: $(MODEL_TT)
+	$(SWEEPS) montecarlo --record $(MODEL_TT) --log build/sweep.log --out doc/montecarlo.txt \
+	    --run "written by make montecarlo with scripts/sweeps.py from the tt model bench run of make sweep (build/sweep)" \
+	    --scratch build/sweeps/montecarlo
+
+# The pulse bench has no row with samples, so signoff adds one for --samples,
+# seeds 1 to 20 with the kit's tt_mm section. The bench's own rows run too,
+# at tt and at 20.48 MHz, and the plain tt run is read as the nominal.
+mismatch-transistors: netlist layout $(MODEL_TT)
+	@mkdir -p build
+	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml pulse -j 3 --corner tt --samples 20 --out build/mismatch \
+	    > build/mismatch.log 2>&1; \
+	status=$$?; cat build/mismatch.log; \
+	$(SWEEPS) mismatch --runs build/mismatch/spec/pulse --record $(MODEL_TT) --log build/mismatch.log \
+	    --run "written by make mismatch-transistors with scripts/sweeps.py from signoff sim signoff/natif.toml pulse --samples 20 (build/mismatch)" \
+	    --out doc/mismatch_transistors.txt --scratch build/sweeps/mismatch || status=1; \
+	exit $$status
+
+# signoff also judges the f0 and q rows, whose limits hold at 10.24 MHz, so
+# its exit status is left aside and the script reads each corner's run.
+fast-clock-model: netlist layout
+	@mkdir -p build
+	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml model -j 2 --corner ss_hot,ss_cold --at fclk=20.48e6 \
+	    --out build/fast-clock-model > build/fast-clock-model.log 2>&1 || true
+	@cat build/fast-clock-model.log
+	$(SWEEPS) fast-clock --log build/fast-clock-model.log --runs build/fast-clock-model/spec/model \
+	    --corners ss_hot ss_cold --out doc/fast_clock.txt --scratch build/sweeps/fast-clock \
+	    --run "written by make fast-clock-model with scripts/sweeps.py from signoff sim signoff/natif.toml model --at fclk=20.48e6 (build/fast-clock-model)"
+
+$(THD_TT): | netlist layout
+	@mkdir -p build
+	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml thd -j 1 --corner tt --samples 0 --out build/thd > build/thd.log 2>&1 \
+	    || { cat build/thd.log; exit 1; }
+
+plots: layout-png $(MODEL_TT) $(THD_TT)
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -611,3 +611,141 @@ The differential loop follows the mean of the two sides, which divides the
 spread of one side by the square root of two. The plan's figures are close
 to those of one side, so the model's spread is the lower one. With a unit sigma of 0
 the spread is below 1e-13%, the round-off of the fit.
+
+7.6 Model against the transistor fit over frequency
+---------------------------------------------------
+
+``make sweep`` runs the model bench at the four corners on the extracted
+first integrator with the schematics of the other cells, and sets the
+model's tone response beside the response of the transistor pulse fit and
+the ideal H(z) in ``doc/model_sweep.txt``. The model's f0 lies 0.16% to
+0.23% above the transistors' at every corner, so the largest difference
+between 0.9 and 1.1 MHz is a phase step just below f0 and a gain step at
+the edges of the passband. The hand estimates in the following table take
+a resonator's phase slope of 2Q per unit detuning, and a gain slope of
+4.34 dB per unit of 2Q times the detuning at the -3 dB points.
+
++----------+-------------+----------------+----------------+----------------+----------------+
+| Corner   | f0 error    | Phase, run     | Phase, hand    | Gain, run      | Gain, hand     |
++==========+=============+================+================+================+================+
+| tt       | 0.162%      | 0.96 deg       | 0.93 deg       | 0.073 dB       | 0.070 dB       |
++----------+-------------+----------------+----------------+----------------+----------------+
+| ss_hot   | 0.207%      | 1.16 deg       | 1.19 deg       | 0.103 dB       | 0.090 dB       |
++----------+-------------+----------------+----------------+----------------+----------------+
+| ss_cold  | 0.225%      | 1.33 deg       | 1.29 deg       | 0.104 dB       | 0.098 dB       |
++----------+-------------+----------------+----------------+----------------+----------------+
+| ff_cold  | 0.169%      | 1.08 deg       | 0.97 deg       | 0.087 dB       | 0.073 dB       |
++----------+-------------+----------------+----------------+----------------+----------------+
+
+The sweep table first printed its frequencies in MHz to four decimals, and
+its test read the ideal gain back 0.004 dB off at 0.1 MHz, where the gain
+rises by 20 dB a decade. The frequencies are now printed to 1 Hz.
+
+7.7 Monte Carlo of 10,000 draws
+-------------------------------
+
+``make montecarlo`` draws every unit of both sides 10,000 times (seed 7,
+unit sigma 0.58%) around the tt parameters of the sweep's model bench run,
+and records both histograms in ``doc/montecarlo.txt``. The 3-sigma spreads
+are 0.275% for f0 and 0.693% for Q, against 0.276% and 0.697% by hand
+(note 7.5) and 0.271% and 0.687% from the bench's own 1000 draws. The sigma
+of 10,000 draws is known to within 0.7%, and that of 1000 draws to within
+2.2%, so the three agree.
+
+7.8 Transistor mismatch samples against the model
+-------------------------------------------------
+
+``make mismatch-transistors`` runs the pulse bench at tt with 20 mismatch
+samples. Each sample's header loads the kit's tt_mm section, which sets
+MC_MM_SWITCH to 1, and every cap_mim_m3_1 unit is an instance of its own in
+both the extracted integrator (250) and the natif_array2 schematic (110), so
+the kit draws every unit. signoff loads the kit's combined models, in which
+a MIM capacitor draws 0.47% over the square root of its area on a unit
+widened by 0.15 um (SKY130 combined ngspice models, global mismatch
+parameter sw_mm_cmim and capacitor parameter sw_cap_mim_dw). A 4.85 um unit
+therefore has 0.094%, against the 0.58% of the reference device model that
+the model's UNIT_SIGMA follows (note 7.5). With a unit sigma 6.2 times
+smaller, the hand estimate of the samples' 3-sigma spread is 0.044% for f0
+and 0.11% for Q. ``doc/mismatch_transistors.txt`` compares the samples with
+the model at both unit sigmas.
+
+The bench's own fit, which starts at the first period, gave a 3-sigma
+spread of 2.2% for f0 and 18% for Q over the 20 samples, with f0 up to
+1.026 MHz and Q down to 3.92 (seed 15). The outlying samples start with an
+output step of up to 24 mV in the first two periods, as the offsets of the
+sample settle after the reset is released, and the fit's residual is ten
+times that of the plain run. That settling holds more than the loop's two
+poles, so the fit takes part of it into f0 and Q. Fitted from period 10,
+the same records give the results in the following table, and the plain tt
+run moves by 0.006% in f0 and -0.13% in Q. The sigma of 20 samples is
+known to within 16%, and its 95% interval runs from 0.76 to 1.46 times
+the sample sigma.
+
++------------------------------+--------------+--------------+
+| Case, 3-sigma over the mean  | f0           | Q            |
++==============================+==============+==============+
+| Samples, fit from period 0   | 2.19%        | 18.4%        |
++------------------------------+--------------+--------------+
+| Samples, fit from period 10  | 0.045%       | 0.24%        |
++------------------------------+--------------+--------------+
+| Model, unit sigma 0.094%     | 0.044%       | 0.11%        |
++------------------------------+--------------+--------------+
+| Model, unit sigma 0.58%      | 0.271%       | 0.687%       |
++------------------------------+--------------+--------------+
+
+The f0 spread from period 10 agrees with the model at the unit sigma of
+the models that signoff loads. The Q spread is twice the model's, which
+leaves the transistors' own mismatch and the remaining start-up in the fit
+(0.13% on the plain run) to account for the rest. The model's 0.58% is
+therefore six times conservative against the simulated kit. The sign-off
+rows judge the pulse fit on plain runs alone, where starting it at period
+10 moves f0 by 0.006% and Q by -0.13%.
+
+7.9 Centre frequency at the fast clock
+--------------------------------------
+
+``make fast-clock-model`` runs the model bench at ss_hot and ss_cold with a
+20.48 MHz clock and records the model's f0 beside the transistors' in
+``doc/fast_clock.txt``. The ideal ratios give exactly twice the 10.24 MHz
+f0, and the halved integrating window (21.0 to 21.1 ns) leaves a settling
+error of 0.20% to 0.27% on the first OTA and 0.06% to 0.12% on the second.
+Each error scales its integrator's gain, so f0 falls by half their sum. The
+hand estimate in the following table is twice the transistors' f0 of
+``make sweep`` less that share.
+
++----------+----------------+----------------+----------------+----------------+
+| Corner   | Hand estimate  | Transistors    | Model          | Model error    |
++==========+================+================+================+================+
+| ss_hot   | 1.9933 MHz     | 1.9924 MHz     | 1.9976 MHz     | +0.26%         |
++----------+----------------+----------------+----------------+----------------+
+| ss_cold  | 1.9936 MHz     | 1.9940 MHz     | 1.9983 MHz     | +0.22%         |
++----------+----------------+----------------+----------------+----------------+
+
+Both corners meet the stretch limits of 1.98 to 2.02 MHz, and the model
+keeps the offset of 0.2% that it has at 10.24 MHz. signoff judges the
+bench's f0 and q rows at the fast clock too, whose limits hold at
+10.24 MHz, so its run ends with exit 1. The target leaves that status
+aside, and the script fails a corner whose run printed no figures or left
+no model.json.
+
+7.10 Runs of the sweeps
+-----------------------
+
+The thd bench carries the thd_mismatch row with five samples, so
+``signoff sim`` ran five mismatch transients after the plain tt run, each
+as long as it. The target that records the tt spectrum passes
+``--samples 0``, which leaves that row out.
+
+In the same way the sample run of the pulse bench also runs the bench's
+own rows, at tt and at 20.48 MHz, which makes 22 runs. The script reads
+only the folders named CORNER_sample_N as samples, checks that each deck
+sets MC_MM_SWITCH to 1 and that no two share a seed, and gives the plain tt
+run as the nominal.
+
+signoff takes the project from the folder it is started in. A background
+thd run was first started from the shell's own folder, which was the main
+work tree, and wrote its run folder there. It was stopped and its folder
+removed. Every target runs from the project root.
+
+matplotlib was not installed. The Python packages are now listed in
+``requirements.txt``, which CI installs.

@@ -41,9 +41,18 @@ The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints. `signoff run signoff/natif_int1.toml` passes DRC, LVS, extraction and its layout fault, and its row int1_settling stands in that list because the bench around the drawn integrator uses the schematic clock generator, bias and second integrator.
 
+### 1.1 Typical curves
+
+The curves below are drawn by `make plots` (`scripts/plots.py`) from the runs named in each footer: the model bench and the thd bench at tt, on the extracted first integrator with the schematics of the other cells, and the tables of `make sweep` and `make montecarlo`.
+
+![Frequency response at tt: model, transistor fit and ideal H(z)](doc/response_tt.png)
+![Pulse response at tt and the response of its fit to the same input](doc/pulse_tt.png)
+![Output spectrum of the thd bench at tt](doc/spectrum_tt.png)
+![f0 over 10,000 unit draws of the model](doc/montecarlo_f0.png)
+
 ## 2. Use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
+The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (numpy, pytest and matplotlib, installed with `python3 -m pip install -r requirements.txt`), and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
 
 ```
 make netlist layout
@@ -64,6 +73,16 @@ python3 scripts/model_run.py montecarlo build/model
 ```
 
 `make signoff` runs the filter's sign-off, as `.ci/run` does after the tests and the drawn integrator's own sign-off. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`.
+
+The long sweeps record their tables under `doc/`, a failed corner or sample included, and `make plots` draws the typical curves from them with `scripts/plots.py`. The times were taken on an eight-core machine shared with other runs, each target limited to the cores given.
+
+| Target | Runs | Record | Cores | Time |
+|---|---|---|---|---|
+| `make sweep` | model bench at tt, ss_hot, ss_cold and ff_cold, then the model's tone response beside the transistor fit and the ideal H(z) | `doc/model_sweep.txt` | 3 | 6.8 min |
+| `make montecarlo` | 10,000 unit draws of the model with the tt parameters of `make sweep` | `doc/montecarlo.txt` | 1 | 1 min |
+| `make mismatch-transistors` | pulse bench at tt with 20 kit mismatch samples, against the model's sigma | `doc/mismatch_transistors.txt` | 3 | 25 min |
+| `make fast-clock-model` | model bench at ss_hot and ss_cold with a 20.48 MHz clock | `doc/fast_clock.txt` | 2 | 3.3 min |
+| `make plots` | thd bench at tt if it has not run, then every plot | `doc/*_tt.png`, `doc/montecarlo_f0.png` | 1 | 6.2 min with the thd run, 4 s without |
 
 ## 3. Layout
 
@@ -103,7 +122,8 @@ The loop and noise benches run the same deck on the filter written out in `bench
 | `layout/` | The Magic scripts of the drawn first integrator and of its extraction |
 | `model/` | The real-number model of the two integrators and its testbench |
 | `benches/` | The sign-off benches, `benches/blocks/` for the leaf cells' own decks, and `benches/crossings.toml` for the crossing corners |
-| `scripts/` | Measurement scripts, the array generator, the block runner and the layout picture |
+| `scripts/` | Measurement scripts, the sweeps and plots, the array generator, the block runner and the layout picture |
 | `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review, design notes, recorded runs and the picture of the layout |
+| `doc/` | Design review, design notes, recorded runs and sweeps, the typical curves and the picture of the layout |
+| `requirements.txt` | The Python packages of the scripts and tests |
