@@ -16,10 +16,21 @@ EXTRACTED := natif_int1 natif_int1_open
 BENCH    ?= pulse
 CORNER   ?= tt
 
-.PHONY: all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock \
+.PHONY: requirements all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock \
         sweep montecarlo mismatch-transistors fast-clock-model plots clean
 
 all: netlist
+
+# ------------------------------------------------------------------------------
+# Tools and Python packages
+# ------------------------------------------------------------------------------
+
+# A missing tool stops the target that needs it, by name
+tool-%:
+	@command -v $* > /dev/null || { echo "make: $* is not installed, and this target needs it" >&2; exit 1; }
+
+requirements:
+	@$(PYTHON) scripts/check_requirements.py requirements.txt
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -31,7 +42,7 @@ arrays:
 	$(PYTHON) scripts/gen_arrays.py
 
 # xschem needs a writable user folder, and parallel runs must not share undo files.
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch | tool-xschem
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
@@ -50,7 +61,7 @@ build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.
 build/layout/natif_int1_open.mag: build/layout/natif_int1.mag
 	@test -f $@ || { echo "$@: the integrator's script wrote no open view"; exit 1; }
 
-build/layout/extract.log: layout/extract.tcl build/layout/natif_int1.mag build/layout/natif_int1_open.mag
+build/layout/extract.log: layout/extract.tcl build/layout/natif_int1.mag build/layout/natif_int1_open.mag | tool-magic
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > extract.log.new 2>&1 < /dev/null
 	@! grep -n -i -E '^error|invalid command|can.t read' $@.new || exit 1
 	mv $@.new $@
@@ -68,7 +79,7 @@ layout-png: build/layout/natif_int1.mag
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_int1.gds doc/natif_int1_layout.png 1000
 
 # Magic exits 0 after a Tcl error, so the log is searched too.
-build/layout/%.mag: layout/%.tcl layout/draw.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl | tool-magic
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@! grep -n -i -E '^error|invalid command|can.t read|expected' $(@D)/$*.log || { rm -f $@; exit 1; }
@@ -78,13 +89,13 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
 
-sim: netlist layout
+sim: netlist layout | tool-ngspice tool-signoff
 	signoff sim signoff/natif.toml $(BENCH) --corner $(CORNER)
 
-test:
+test: netlist | tool-ngspice tool-iverilog requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout | tool-ngspice tool-signoff tool-iverilog
 	signoff run signoff/natif.toml
 
 # ------------------------------------------------------------------------------
@@ -97,13 +108,13 @@ CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_cold_rchigh
 comma := ,
 space := $(subst ,, )
 
-blocks: netlist
+blocks: netlist | tool-ngspice
 	@for deck in $(BLOCK_DECKS); do for corner in $(BLOCK_CORNERS); do \
 	    echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || exit 1; done; done
 
 # Every block deck and the filter's pulse, loop and startup benches at the
 # crossings. Failures are recorded too, and fail the target at the end.
-crossings: netlist layout
+crossings: netlist layout | tool-ngspice tool-signoff
 	@mkdir -p build
 	@{ echo "Crossing corners, written by make crossings"; status=0; \
 	  for corner in $(CROSSINGS); do for deck in $(BLOCK_DECKS); do \
@@ -115,16 +126,16 @@ crossings: netlist layout
 	  echo "exit $$status"; } 2>&1 | tee doc/crossings.txt
 	@tail -n 1 doc/crossings.txt | grep -q '^exit 0$$'
 
-switch-sweep: netlist
+switch-sweep: netlist | tool-ngspice
 	{ echo "Source-plate switch time constants (ns), written by make switch-sweep"; \
 	  for corner in ss_cold ff_cold; do echo "[$$corner]"; \
 	      scripts/block_sim.sh benches/blocks/switch_ron.sp $$corner || exit 1; done; } > doc/switch_ron.txt
 	cat doc/switch_ron.txt
 
-pulse-shift: netlist layout
+pulse-shift: netlist layout | tool-ngspice tool-signoff
 	signoff sim signoff/natif.toml pulse --corner tt --at pshift=0,48.828125e-9 --out build/pulse-shift
 
-fast-clock: netlist layout
+fast-clock: netlist layout | tool-ngspice tool-signoff
 	signoff sim signoff/natif.toml pulse settle --corner ss_hot,ss_cold --at fclk=20.48e6 --out build/fast-clock
 
 # ------------------------------------------------------------------------------
@@ -138,7 +149,7 @@ SWEEPS        := OMP_NUM_THREADS=1 $(PYTHON) scripts/sweeps.py
 
 # signoff empties its --out folder, so each run's log is kept beside it. A
 # failed corner is recorded in the table too, and fails the target at the end.
-sweep: netlist layout
+sweep: netlist layout | tool-ngspice tool-signoff tool-iverilog requirements
 	@mkdir -p build
 	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml model -j 3 --out build/sweep \
 	    --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) > build/sweep.log 2>&1; \
@@ -151,7 +162,7 @@ sweep: netlist layout
 $(MODEL_TT):
 	$(MAKE) sweep || test -f $@
 
-montecarlo: $(MODEL_TT)
+montecarlo: $(MODEL_TT) | tool-iverilog requirements
 	$(SWEEPS) montecarlo --record $(MODEL_TT) --log build/sweep.log --out doc/montecarlo.txt \
 	    --run "written by make montecarlo with scripts/sweeps.py from the tt model bench run of make sweep (build/sweep)" \
 	    --scratch build/sweeps/montecarlo
@@ -159,7 +170,7 @@ montecarlo: $(MODEL_TT)
 # The pulse bench has no row with samples, so signoff adds one for --samples,
 # seeds 1 to 20 with the kit's tt_mm section. The bench's own rows run too,
 # at tt and at 20.48 MHz, and the plain tt run is read as the nominal.
-mismatch-transistors: netlist layout $(MODEL_TT)
+mismatch-transistors: netlist layout $(MODEL_TT) | tool-ngspice tool-signoff requirements
 	@mkdir -p build
 	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml pulse -j 3 --corner tt --samples 20 --out build/mismatch \
 	    > build/mismatch.log 2>&1; \
@@ -171,7 +182,7 @@ mismatch-transistors: netlist layout $(MODEL_TT)
 
 # signoff also judges the f0 and q rows, whose limits hold at 10.24 MHz, so
 # its exit status is left aside and the script reads each corner's run.
-fast-clock-model: netlist layout
+fast-clock-model: netlist layout | tool-ngspice tool-signoff tool-iverilog requirements
 	@mkdir -p build
 	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml model -j 2 --corner ss_hot,ss_cold --at fclk=20.48e6 \
 	    --out build/fast-clock-model > build/fast-clock-model.log 2>&1 || true
@@ -185,7 +196,7 @@ $(THD_TT): | netlist layout
 	OMP_NUM_THREADS=1 signoff sim signoff/natif.toml thd -j 1 --corner tt --samples 0 --out build/thd > build/thd.log 2>&1 \
 	    || { cat build/thd.log; exit 1; }
 
-plots: layout-png $(MODEL_TT) $(THD_TT)
+plots: layout-png $(MODEL_TT) $(THD_TT) | requirements
 	$(PYTHON) scripts/plots.py
 
 clean:

@@ -52,7 +52,7 @@ The curves below are drawn by `make plots` (`scripts/plots.py`) from the runs na
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (numpy, pytest and matplotlib, installed with `python3 -m pip install -r requirements.txt`), and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Set up and run the main job, the whole filter's pulse bench at the typical corner:
+The project needs the sign-off command `signoff`, which judges every row of the specification against these benches. Only a run that ends in SIGNOFF PASS is signed off. It also needs xschem, ngspice, Magic, netgen, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (numpy, pytest and matplotlib, installed with `python3 -m pip install -r requirements.txt`), and KLayout's Python module (`$PYTHON_EXE`) for the picture of the layout. Each make target checks the tools that it needs and stops with the name of one that is missing, and `make test` stops in the same way when a package of `requirements.txt` is not installed. Set up and run the main job, the whole filter's pulse bench at the typical corner:
 
 ```
 make netlist layout
