@@ -124,7 +124,7 @@ The landed schematic filter was reviewed against the specification, with
 three benches run at crossing corners. The findings below were shown with
 numbers, and the table gives the fix and the test or run that covers each.
 A1 is a change to the plan made while the first integrator was drawn, and M1
-was found when the model was built.
+and M2 were found when the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,17 @@ was found when the model was built.
        netlist under test at each corner.
      - ``tests/test_model.py`` (hand estimate within 10%), the model bench
        at every corner, design note 7.5.
+   * - M2
+     - With the kit's mismatch drawn, the pulse fit from the first period
+       read f0 up to 1.026 MHz and Q down to 3.92 at tt (20 samples),
+       because each sample's offsets settle after the reset in a way that
+       the two-pole fit takes into f0 and Q. Fitted from period 10 the
+       same records spread by 0.045% on f0.
+     - moderate
+     - None in the sign-off fit, whose rows run without mismatch samples
+       and move by 0.006% on f0 when it starts at period 10. The mismatch
+       comparison fits from period 10.
+     - ``make mismatch-transistors``, design note 7.9.
 
 3. Recorded runs
 ================
