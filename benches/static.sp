@@ -10,11 +10,10 @@
 .include network.spice
 
 * A 1 Tohm shunt on every node carries the first transient step at ss, where
-* the floating bodies and summing nodes otherwise stall it at t = 0.
-* reltol = 2e-3 carries the transient through 1.4 us at ff_cold, and more
+* the floating bodies and summing nodes otherwise stall it at t = 0. More
 * Newton steps with gmin = 1e-11 carry it through 0.39 us at ff with high
 * passives, where an OTA's CMFB sink source stalled it.
-.options method=gear maxord=2 rshunt=1e12 reltol=2e-3 itl4=200 gmin=1e-11
+.options method=gear maxord=2 rshunt=1e12 reltol=1e-3 itl4=200 gmin=1e-11
 .save all
 
 .control
@@ -23,7 +22,8 @@ set wr_vecnames
 let tper = 1 / 10.24e6
 let settled = 29
 * Steps of at most 0.2 ns carry the clock edges of the extracted integrator,
-* where a free step stalled at ff_cold on p2e
+* where free steps stalled, at every corner and crossing only together with
+* reltol = 1e-3
 tran 0.5n 3.05u 0 0.2n
 foreach node s1p s1n s2p s2n x1p x1n x2p x2n c1 c2
   alter lhold$node = 1e9

@@ -515,15 +515,19 @@ feedback factor and loads the output (note 2.8, ``signoff sim`` loop, tt). The p
 With the open view of the drawn integrator the loop bench stalled again,
 at 0.34 us on p2e at ff_cold in CI's run and at 0.59 us on an OTA2 source
 at ff_cold_rchigh in ``make crossings``, both with "timestep too small" on
-a clock edge. Several one-corner mends passed where they were tried and
-failed elsewhere. reltol = 1e-3 ran both failing corners, but with 10 aF
-on every node added it stalled at 2.9 to 3.05 us at ss_cold_rclow and
-ff_cold_rchigh, and the 10 aF with reltol = 2e-3 stalled at ff_hot_lv and
-ss_cold. A largest step of 0.2 ns with the deck's own options ran at all
-eight corners and crossings, by hand from the decks that signoff wrote,
-and read the same margins (ff_cold 79.6 degrees for OTA1 in phase 2, as
-with each of the other mends). The deck now limits the step. A loop run
-takes 6 to 8 minutes of one core in place of about 3.
+a clock edge of the bench's clock source. A largest step of 0.2 ns with
+reltol = 2e-3 ran at all eight corners and crossings by hand, but stalled
+at ss_hot at 0.54 us on the clock generator's pre1 in the next CI run. The
+hand runs had not read signoff's ngspice init file (HSPICE compatibility
+mode and one thread), so they did not repeat signoff's runs. With that
+file each stall repeats to the timepoint, and three mends were run at all
+eight corners and crossings from the decks that signoff wrote. A largest
+step of 0.1 ns stalled at ss_cold_rclow, and vntol = 10 uV with abstol =
+0.1 nA stalled at ss_cold at the last timepoint. reltol = 1e-3 with the
+0.2 ns step ran at all eight and read the same margins (ss_hot 84.3
+degrees for OTA1 in phase 2, as with every mend that ran), so the deck
+takes it. The stalls move with any change of the deck or the circuit, so
+the next change to either must be run at all eight again.
 
 3.21 Reset released twice during a slow ramp
 --------------------------------------------
