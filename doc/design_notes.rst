@@ -491,7 +491,8 @@ schematic and to its own extraction's capacitance (5051 fF against
 5052 fF). A hierarchical extraction was tried first and left out 450 fF to
 the substrate (the summing nodes 83 fF against 120 fF), so it was not kept.
 The transient decks run with KLU. Its .noise is not supported, so the
-loop and noise deck keeps Sparse.
+loop and noise deck keeps Sparse. With these changes and the model bench
+added, ``.ci/run`` on a clean clone of commit 11000f6 took 22 minutes.
 
 3.19 Loop and noise benches on the drawn integrator
 ---------------------------------------------------
@@ -526,8 +527,10 @@ step of 0.1 ns stalled at ss_cold_rclow, and vntol = 10 uV with abstol =
 0.1 nA stalled at ss_cold at the last timepoint. reltol = 1e-3 with the
 0.2 ns step ran at all eight and read the same margins (ss_hot 84.3
 degrees for OTA1 in phase 2, as with every mend that ran), so the deck
-takes it. The stalls move with any change of the deck or the circuit, so
-the next change to either must be run at all eight again.
+takes it. The crossings in ``doc/crossings.txt`` were recorded with the
+deck at reltol = 2e-3, and the lowest margin at each crossing moved by under
+0.003 degrees with 1e-3. The stalls move with any change of the deck or the
+circuit, so the next change to either must be run at all eight again.
 
 3.21 Reset released twice during a slow ramp
 --------------------------------------------

@@ -19,27 +19,29 @@ NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF 
 
 ## 1. Results
 
-The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone, which runs `signoff run signoff/natif_int1.toml` and then `signoff run signoff/natif.toml`. The basis column says what was simulated: "extracted" is the filter with the capacitance extracted from the drawn first integrator and the schematics of the other cells, and "schematic" is the leaf schematics alone.
+The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone of commit 11000f6, which runs `signoff run signoff/natif_int1.toml` and then `signoff run signoff/natif.toml`. Every bench of the filter simulates the capacitance extracted from the drawn first integrator with the schematics of the other cells, which the basis column calls "extracted". The loop and noise benches use the extracted open view natif_int1_open, and the rows marked "extracted and model" add the model's 3-sigma capacitor-ratio spread to the transistor fit or compare the model with it.
 
 | Row | Limit | Worst | Basis |
 |---|---|---|---|
 | function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 0.9989 MHz | extracted |
-| function: centre frequency | 0.99 to 1.01 MHz | 0.9985 MHz (ss_hot) | extracted |
-| gain: gain at centre | -1 to +1 dB | +0.28 dB (tt) | extracted |
-| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -82.1 dBc (ff_cold) | extracted |
-| thd_mismatch: five mismatch samples at tt | at most -50 dBc | -83.7 dBc | extracted |
-| pm: OTA phase margin, four networks | at least 60 deg | 77.5 deg (ff_cold) | schematic |
-| cm_pm: common-mode loop margin | at least 60 deg | 78.3 deg (ss_cold) | schematic |
-| settling: margin in the integrating window | at least 0 ns | 11.9 ns (ss_cold) | extracted |
+| function: centre frequency | 0.99 to 1.01 MHz | 0.9983 MHz (ss_hot) | extracted |
+| f0: centre frequency with 3-sigma capacitor mismatch | 0.99 to 1.01 MHz | 0.9956 MHz (ss_hot), 1.0017 MHz at most | extracted and model |
+| q: Q with 3-sigma capacitor mismatch | 4.5 to 5.5 | 4.916 (ff_cold), 4.993 at most | extracted and model |
+| gain: gain at centre | -1 to +1 dB | +0.29 dB (ss_cold) | extracted |
+| thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -83.3 dBc (ss_cold) | extracted |
+| thd_mismatch: five mismatch samples at tt | at most -50 dBc | -83.2 dBc (sample 2) | extracted |
+| pm: OTA phase margin, four networks | at least 60 deg | 79.7 deg (ff_cold) | extracted |
+| cm_pm: common-mode loop margin | at least 60 deg | 79.0 deg (ss_cold) | extracted |
+| settling: margin in the integrating window | at least 0 ns | 11.97 ns (ss_cold) | extracted |
 | cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (ss_hot) | extracted |
-| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 352 uVrms (ss_hot) | schematic |
+| noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 311 uVrms (ss_hot) | extracted |
 | idd: supply current at tt | at most 2.4 mA | 1.76 mA | extracted |
+| model_agreement: model against transistors on f0 | at most 0.5% | 0.23% (ss_cold) | extracted and model |
 | int1_settling: drawn integrator alone (signoff/natif_int1.toml) | at least 0 ns | 3.7 ns (ss_hot) | extracted, open |
-| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9929 MHz (ss_hot) | extracted |
-| thd_stretch (stretch) | at most -60 dBc | -82.1 dBc (ff_cold) | extracted |
-| f0, q, model_agreement | see the specification | not built | pending |
+| f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9924 MHz (ss_hot) | extracted |
+| thd_stretch (stretch) | at most -60 dBc | -83.3 dBc (ss_cold) | extracted |
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints. `signoff run signoff/natif_int1.toml` passes DRC, LVS, extraction and its layout fault, and its row int1_settling stands in that list because the bench around the drawn integrator uses the schematic clock generator, bias and second integrator.
+In that run the filter's sign-off ends in SIGNOFF PASS and the drawn integrator's in SIGNOFF OPEN. Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`, which CI prints. `signoff run signoff/natif_int1.toml` passes DRC, LVS, extraction and its layout fault, and its row int1_settling stands in that list because the bench around the drawn integrator uses the schematic clock generator, bias and second integrator. vocm, the output common-mode reference, also stands there: it spreads from 0.47 to 0.69 V over the corners and crossings against a goal of 0.60 V within 30 mV, after three recorded attempts. Both planted circuit faults are caught, a CA unit slip by the function row and a CD unit slip by the q row of the model bench.
 
 ### 1.1 Typical curves
 
@@ -90,7 +92,7 @@ The first integrator is drawn by one Magic Tcl script a block under `layout/`, w
 
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
-| natif_int1 | 403.9 x 267.5 um | 108,043 um2 | 5052 fF |
+| natif_int1 | 403.9 x 267.5 um | 108,043 um2 | 5051 fF |
 | natif_array1 | 244.1 x 250.0 um | 61,025 um2 | 3490 fF |
 | natif_ota | 81.8 x 73.2 um | 5,988 um2 | 898 fF |
 | natif_cmfb | 64.0 x 44.0 um | 2,816 um2 | 296 fF |
@@ -99,17 +101,20 @@ The first integrator is drawn by one Magic Tcl script a block under `layout/`, w
 
 ## 4. Benches
 
-Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times are those of the ss_hot runs in the CI run above, which shared eight cores with up to twelve ngspice runs, some of them `make crossings`, so a lone run is faster. That CI run took 60 minutes, against the aim of 30.
+Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times are those of the ss_hot runs in the CI run above, on the extracted first integrator, with up to eight runs sharing eight cores. That CI run took 22 minutes, against the aim of 30.
 
 | Bench | Deck and script | Figures | Run time |
 |---|---|---|---|
-| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 580 s |
-| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 904 s |
-| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 698 s |
-| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), summing-node common mode and lowest tail voltage | 963 s |
-| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 65 s |
-| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 58 s |
-| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 305 s |
+| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 163 s |
+| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 295 s |
+| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 195 s |
+| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), the supply at the last reset release, summing-node common mode and lowest tail voltage | 320 s |
+| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 78 s |
+| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 85 s |
+| model | `scripts/model_bench.py` with `scripts/netlist_caps.py`, the ota_loop, ota_settle and clkgen_timing block decks, `benches/pulse.sp` and `model/natif_model.sv` | a0_db, settle_error and window_ns of the block runs, f0 and Q of the transistor fit and of the model, their spreads, f0_mhz and q with the spread, model_error_pct | 180 s |
+| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 98 s |
+
+The model bench reads every branch capacitor of both sides from the netlist under test by its connections (`scripts/netlist_caps.py`), so a unit slip in the drawn array reaches the model. It runs the OTA's block decks at the same corner for its DC gain and its settling error at the end of the integrating window, runs the pulse deck on transistors, drives the model with the same input samples, and draws every unit 1000 times (seed 7) with the sigma of the kit's MIM device model.
 
 The loop and noise benches run the same deck on the filter written out in `benches/network.spice`, with the drawn first integrator as natif_int1_open and the second integrator as its leaf schematics. A 3 us transient sets the voltages at which the floating nodes are held, and the clock is then held in each phase for .ac (Tian's double injection at each OTA input and cmfb input) and .noise. ngspice has no periodic noise analysis, so the noise figure is an estimate: the kT/C of every branch capacitor shaped by the loop, with nominal MIM density, plus the output noise of both held networks integrated to 1 GHz. The first array's units are read from its schematic netlist, which LVS holds to the drawn array.
 
