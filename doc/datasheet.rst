@@ -335,13 +335,16 @@ The layout of natif_int1, drawn by ``make layout-png``, is shown below.
 
 The clock must be a full-swing square wave with a duty cycle near 50%.
 natif_clkgen makes the non-overlap of 1 to 3 ns and the early phases from
-it. At 20.48 MHz the centre moves to 2.00 MHz with the same capacitors, but
-the integrating window falls to about 21 ns and the OTAs no longer settle
-to 0.1% in every phase at ss.
+it. At 20.48 MHz the centre moves to 2.00 MHz with the same capacitors
+(1.9924 MHz at worst, section 4), but the integrating window falls to about
+21 ns and the OTAs no longer settle to 0.1% in every phase at ss (``make
+fast-clock``, settle bench at ss_hot and ss_cold, schematic, recorded run R10
+of the design review).
 
 The reference current sets every bias current and vocm, which is iref
 through a res_high_po resistor. vocm therefore follows the resistor corner
-and lies between 0.47 and 0.69 V over the corners and crossings. It
+and lies between 0.47 and 0.69 V over the corners and crossings (section
+4). It
 should stay within 30 mV of 0.60 V, and three recorded attempts to hold it
 there with a bandgap did not land. A source of iref with 10 Mohm in parallel
 is assumed.
@@ -350,8 +353,8 @@ The input must be driven at a common mode of 0.60 V through about 1 kohm
 per side, and each output may be loaded by up to 1 pF. The power-on reset
 holds both integrators until the bias is up and two clock periods have
 passed. It releases only while the clock runs, so the filter may be powered
-before its clock starts. The common-mode loops then settle within five
-clock cycles.
+before its clock starts. The common-mode loops then settle within 3.8
+clock cycles at worst (cm_startup, section 4).
 
 The output noise figure is an estimate. ngspice has no periodic noise
 analysis, so the noise is the kT/C of every branch capacitor, shaped by the
