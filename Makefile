@@ -57,7 +57,9 @@ layout: $(DRAWN:%=build/layout/%.mag) $(EXTRACTED:%=build/layout/%.spice)
 build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
 
-# Flat names keep the instance with an underscore, as in the benches' probes
+# Flat names keep the instance with an underscore, as in the benches' probes.
+# Magic writes the wiring capacitors in a new order on every run, so they are
+# sorted, to give every run the same ngspice matrix.
 build/layout/natif_int1_open.mag: build/layout/natif_int1.mag
 	@test -f $@ || { echo "$@: the integrator's script wrote no open view"; exit 1; }
 
@@ -68,11 +70,13 @@ build/layout/extract.log: layout/extract.tcl build/layout/natif_int1.mag build/l
 
 build/layout/natif_int1.spice: build/layout/extract.log
 	@grep -q -i '^\.subckt natif_int1_flat ' $(@D)/natif_int1_flat.raw.spice || { echo "$@: no subcircuit natif_int1_flat"; exit 1; }
-	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1_flat.raw.spice > $@
+	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1_flat.raw.spice > $@.unsorted
+	$(PYTHON) scripts/sort_parasitics.py $@.unsorted $@
 
 build/layout/natif_int1_open.spice: build/layout/extract.log
 	@grep -q -i '^\.subckt natif_int1_open ' $(@D)/natif_int1_open.raw.spice || { echo "$@: no subcircuit natif_int1_open"; exit 1; }
-	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' $(@D)/natif_int1_open.raw.spice > $@
+	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' $(@D)/natif_int1_open.raw.spice > $@.unsorted
+	$(PYTHON) scripts/sort_parasitics.py $@.unsorted $@
 
 # KLayout's Python module draws the committed picture of the layout
 layout-png: build/layout/natif_int1.mag

@@ -13,7 +13,7 @@
 * the floating bodies and summing nodes otherwise stall it at t = 0. More
 * Newton steps with gmin = 1e-11 carry it through 0.39 us at ff with high
 * passives, where an OTA's CMFB sink source stalled it.
-.options method=gear maxord=2 rshunt=1e12 reltol=1e-3 itl4=200 gmin=1e-11
+.options method=gear maxord=2 rshunt=1e12 reltol=1e-3 vntol=1e-5 abstol=1e-10 itl4=200 gmin=1e-11
 .save all
 
 .control
@@ -22,8 +22,8 @@ set wr_vecnames
 let tper = 1 / 10.24e6
 let settled = 29
 * Steps of at most 0.2 ns carry the clock edges of the extracted integrator,
-* where free steps stalled, at every corner and crossing only together with
-* reltol = 1e-3
+* where free steps stalled. They pass at every corner and crossing only with
+* reltol = 1e-3 and vntol and abstol ten and a hundred times the defaults.
 tran 0.5n 3.05u 0 0.2n
 foreach node s1p s1n s2p s2n x1p x1n x2p x2n c1 c2
   alter lhold$node = 1e9

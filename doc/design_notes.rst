@@ -521,16 +521,28 @@ reltol = 2e-3 ran at all eight corners and crossings by hand, but stalled
 at ss_hot at 0.54 us on the clock generator's pre1 in the next CI run. The
 hand runs had not read signoff's ngspice init file (HSPICE compatibility
 mode and one thread), so they did not repeat signoff's runs. With that
-file each stall repeats to the timepoint, and three mends were run at all
-eight corners and crossings from the decks that signoff wrote. A largest
+file a stall repeats to the timepoint on the same netlist, and three mends
+were run at all eight corners and crossings from the decks that signoff
+wrote. A largest
 step of 0.1 ns stalled at ss_cold_rclow, and vntol = 10 uV with abstol =
 0.1 nA stalled at ss_cold at the last timepoint. reltol = 1e-3 with the
 0.2 ns step ran at all eight and read the same margins (ss_hot 84.3
 degrees for OTA1 in phase 2, as with every mend that ran), so the deck
-takes it. The crossings in ``doc/crossings.txt`` were recorded with the
-deck at reltol = 2e-3, and the lowest margin at each crossing moved by under
-0.003 degrees with 1e-3. The stalls move with any change of the deck or the
-circuit, so the next change to either must be run at all eight again.
+took it, and CI passed. The CI run after it, on the same deck and circuit,
+stalled at ss_cold at 2.0 us on inp. Magic writes the wiring capacitors of
+a flat extraction in a new order on every run (970 lines of the extracted
+open view differed between the two CI runs, with the same set of
+capacitors), which changes ngspice's matrix and with it the steps of the
+transient. ``scripts/sort_parasitics.py`` now sorts them after each
+extraction, so every run simulates the same netlist. On the sorted netlist
+reltol = 1e-3 stalled at ss_cold, reltol = 2e-3 at ss_hot, a 0.1 ns step
+at ss_hot and ss_cold_hv, reltol = 5e-4 at three corners and a free step at
+ss_cold_hv. reltol = 1e-3 with the 0.2 ns step, vntol = 10 uV and abstol =
+0.1 nA ran at all eight and reads the same margins, so the deck takes it.
+The crossings in ``doc/crossings.txt`` were recorded with the deck at
+reltol = 2e-3 on an unsorted netlist. The stalls move with any change of
+the deck or the circuit, so the next change to either must be run at all
+eight again.
 
 3.21 Reset released twice during a slow ramp
 --------------------------------------------
