@@ -127,7 +127,7 @@ low).
 
 The characteristics below hold over the operating conditions of section 3.
 Each figure is the worst over the four sign-off corners, from the CI run
-(``.ci/run`` on a clean clone of commit 11000f6, ``signoff run
+(``.ci/run`` on a clean clone of commit 08e5d86, ``signoff run
 signoff/natif.toml`` and ``signoff run signoff/natif_int1.toml``). The basis
 "extracted" is the filter with the capacitance extracted from the drawn
 first integrator and the schematics of the other cells. "extracted and

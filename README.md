@@ -19,7 +19,7 @@ NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF 
 
 ## 1. Results
 
-The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone of commit 11000f6, which runs `signoff run signoff/natif_int1.toml` and then `signoff run signoff/natif.toml`. Every bench of the filter simulates the capacitance extracted from the drawn first integrator with the schematics of the other cells, which the basis column calls "extracted". The loop and noise benches use the extracted open view natif_int1_open, and the rows marked "extracted and model" add the model's 3-sigma capacitor-ratio spread to the transistor fit or compare the model with it.
+The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone of commit 08e5d86, which runs `signoff run signoff/natif_int1.toml` and then `signoff run signoff/natif.toml`. Every bench of the filter simulates the capacitance extracted from the drawn first integrator with the schematics of the other cells, which the basis column calls "extracted". The loop and noise benches use the extracted open view natif_int1_open, and the rows marked "extracted and model" add the model's 3-sigma capacitor-ratio spread to the transistor fit or compare the model with it.
 
 | Row | Limit | Worst | Basis |
 |---|---|---|---|
@@ -101,18 +101,18 @@ The first integrator is drawn by one Magic Tcl script a block under `layout/`, w
 
 ## 4. Benches
 
-Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times are those of the ss_hot runs in the CI run above, on the extracted first integrator, with up to eight runs sharing eight cores. That CI run took 22 minutes, against the aim of 30.
+Each bench is a plain ngspice deck under `benches/`, and the Python scripts under `scripts/` turn its waveforms into figures. The run times are those of the ss_hot runs in the CI run above, on the extracted first integrator, with up to eight runs sharing eight cores. That CI run took 25.5 minutes, against the aim of 30.
 
 | Bench | Deck and script | Figures | Run time |
 |---|---|---|---|
-| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 163 s |
-| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 295 s |
-| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 195 s |
-| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), the supply at the last reset release, summing-node common mode and lowest tail voltage | 320 s |
-| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 78 s |
-| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 85 s |
-| model | `scripts/model_bench.py` with `scripts/netlist_caps.py`, the ota_loop, ota_settle and clkgen_timing block decks, `benches/pulse.sp` and `model/natif_model.sv` | a0_db, settle_error and window_ns of the block runs, f0 and Q of the transistor fit and of the model, their spreads, f0_mhz and q with the spread, model_error_pct | 180 s |
-| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 98 s |
+| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 164 s |
+| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 368 s |
+| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 233 s |
+| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), the supply at the last reset release, summing-node common mode and lowest tail voltage | 370 s |
+| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 73 s |
+| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 81 s |
+| model | `scripts/model_bench.py` with `scripts/netlist_caps.py`, the ota_loop, ota_settle and clkgen_timing block decks, `benches/pulse.sp` and `model/natif_model.sv` | a0_db, settle_error and window_ns of the block runs, f0 and Q of the transistor fit and of the model, their spreads, f0_mhz and q with the spread, model_error_pct | 191 s |
+| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn integrator with its next stage | 109 s |
 
 The model bench reads every branch capacitor of both sides from the netlist under test by its connections (`scripts/netlist_caps.py`), so a unit slip in the drawn array reaches the model. It runs the OTA's block decks at the same corner for its DC gain and its settling error at the end of the integrating window, runs the pulse deck on transistors, drives the model with the same input samples, and draws every unit 1000 times (seed 7) with the sigma of the kit's MIM device model.
 
