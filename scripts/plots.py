@@ -104,6 +104,14 @@ def figure(rows=1):
     return pyplot.subplots(rows, 1, figsize=SIZE_INCHES, sharex=True, squeeze=False)
 
 
+def small_enough(path):
+    """Size of a committed picture in bytes, which must stay within the limit."""
+    size = Path(path).stat().st_size
+    if size > LIMIT_BYTES:
+        raise MeasurementError(f"{path}: {size} bytes, over the {LIMIT_BYTES} allowed")
+    return size
+
+
 def save(plot, axes, path, footer):
     footer = f"Drawn by make plots with scripts/plots.py. {footer}"
     plot.text(0.01, 0.01, footer, fontsize=6.5, color="0.3", va="bottom", wrap=True)
@@ -111,10 +119,7 @@ def save(plot, axes, path, footer):
     for axis in axes.flat:
         axis.grid(True, color="0.85", linewidth=0.6)
     plot.savefig(path, dpi=DPI, metadata={"Software": None})
-    size = Path(path).stat().st_size
-    if size > LIMIT_BYTES:
-        raise MeasurementError(f"{path}: {size} bytes, over the {LIMIT_BYTES} allowed")
-    print(f"plots.py: wrote {path} ({size // 1000} kB)")
+    print(f"plots.py: wrote {path} ({small_enough(path) // 1000} kB)")
 
 
 def frequency_response(sweep, out):
@@ -214,10 +219,7 @@ def f0_histogram(montecarlo, out):
 
 def layout_picture(path):
     path = required(path, "make layout-png")
-    size = path.stat().st_size
-    if size > LIMIT_BYTES:
-        raise MeasurementError(f"{path}: {size} bytes, over the {LIMIT_BYTES} allowed")
-    print(f"plots.py: {path} from make layout-png ({size // 1000} kB)")
+    print(f"plots.py: {path} from make layout-png ({small_enough(path) // 1000} kB)")
 
 
 # ------------------------------------------------------------------------------

@@ -335,10 +335,14 @@ def sigma_interval(count):
             math.sqrt(freedom / chi_square_quantile(tail, freedom)))
 
 
+def relative_sigma(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.std(values, ddof=1) / np.mean(values))
+
+
 def compare_sigma(values, model_sigma):
     """Relative sample sigma, its 95% interval and whether the model's sigma lies inside."""
-    values = np.asarray(values, dtype=float)
-    relative = float(np.std(values, ddof=1) / np.mean(values))
+    relative = relative_sigma(values)
     low, high = sigma_interval(len(values))
     inside = relative * low <= model_sigma <= relative * high
     return relative, (relative * low, relative * high), inside
@@ -381,11 +385,6 @@ def sample_figures(folder):
         except ValueError as error:
             raise MeasurementError(f"{table.path}: {error}") from None
     return tuple(figures)
-
-
-def relative_sigma(values):
-    values = np.asarray(values, dtype=float)
-    return float(np.std(values, ddof=1) / np.mean(values))
 
 
 def command_mismatch(arguments):
