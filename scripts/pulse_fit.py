@@ -12,6 +12,7 @@ import waveform
 from waveform import MeasurementError
 
 MINIMUM_PERIODS = 20
+QUIET_ROWS      = 2
 
 
 # ------------------------------------------------------------------------------
@@ -51,14 +52,29 @@ def sequences(table):
 # Least-squares fit
 # ------------------------------------------------------------------------------
 
-def fit(u_phase1, u_phase2, x1):
+def pulse_start(w):
+    """Index of the first period whose input sample carries the pulse."""
+    deviation = np.abs(w - np.median(w))
+    if not np.any(deviation > 0):
+        raise ValueError("the record holds no pulse to fit")
+    return int(np.argmax(deviation > 0.5 * np.max(deviation)))
+
+
+def fit(u_phase1, u_phase2, x1, start=None):
     """Fit x1[n] = a1 x1[n-1] + a2 x1[n-2] + b0 w[n] + b1 w[n-1] + b2 w[n-2] + offset.
 
     Returns the numerator b and denominator a in powers of z^-1, a[0] = 1.
+    The rows run from QUIET_ROWS periods before the pulse to the end of the
+    record, so that the reset release and the settling of the offsets ahead
+    of the pulse take no part. start, if given, sets the first row instead.
     """
     w = np.asarray(u_phase2) + np.asarray(u_phase1)
     x1 = np.asarray(x1)
-    n = np.arange(2, len(x1))
+    if start is None:
+        start = pulse_start(w) - QUIET_ROWS
+    if start < 2:
+        raise ValueError(f"the pulse comes {start + QUIET_ROWS} periods into the record, too early to fit")
+    n = np.arange(start, len(x1))
     columns = np.column_stack([x1[n - 1], x1[n - 2], w[n], w[n - 1], w[n - 2], np.ones(len(n))])
     if np.linalg.matrix_rank(columns) < columns.shape[1]:
         raise ValueError("the record holds no pulse to fit")

@@ -27,11 +27,12 @@ FIRST   = {"CIN": FIRST_D, "CD": FIRST_D, "CB": FIRST_K, "CF1": 1.0, "CA": FIRST
 # Synthetic record
 # ------------------------------------------------------------------------------
 
-def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=()):
+def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=(), start_up=False):
     """Write pulse.txt for the equations driven by a one-period pulse.
 
     The pulse starts `delay` periods into period SETTLING, and the output of
-    period n holds x1[n + slip].
+    period n holds x1[n + slip]. start_up adds a reset step and a slow offset
+    that settle before the pulse.
     """
     period = 1 / fs
     clock = Clock(PERIODS + 1, period)
@@ -44,6 +45,8 @@ def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=())
     u_phase2 = np.interp(clock.p2e_fall - waveform.LEAD, table[:, 0], table[:, 1])
     x1, _ = biquad.integrate(u_phase1, u_phase2, caps)
     x1 = np.concatenate(([0.0], x1, [x1[-1]])) + OFFSET
+    if start_up:
+        x1 += start_up_disturbance(len(x1))
 
     held = [x1[min(max(m + slip, 0), len(x1) - 1)] for m in range(PERIODS + 2)]
     vout = held_output(clock, held)
@@ -52,6 +55,14 @@ def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=())
     for name in drop:
         del signals[name]
     return write_pwl(folder / "pulse.txt", signals)
+
+
+def start_up_disturbance(count):
+    """A 24 mV reset step decaying in 1.5 periods and a 10 mV offset ramp up to period SETTLING - 4."""
+    n = np.arange(count)
+    step = 0.024 * np.exp(-n / 1.5)
+    ramp = 0.010 * np.minimum(n / (SETTLING - 4), 1.0)
+    return step + ramp
 
 
 def fitted(folder):
@@ -103,6 +114,35 @@ def test_alignment(tmp_path):
     assert fs == pytest.approx(FS, rel=1e-7)
     assert np.allclose(b, b_true, atol=1e-9)
     assert np.allclose(a, a_true, atol=1e-9)
+
+
+def test_start_up_ignored(tmp_path):
+    clean = tmp_path / "clean"
+    disturbed = tmp_path / "disturbed"
+    clean.mkdir()
+    disturbed.mkdir()
+    (b, a), fs = fitted(pulse_record(clean).parent)
+    f0, q, _ = biquad.centre(b, a, fs)
+    (b, a), _ = fitted(pulse_record(disturbed, start_up=True).parent)
+    f0_disturbed, q_disturbed, _ = biquad.centre(b, a, fs)
+    assert f0_disturbed == pytest.approx(f0, rel=1e-4)
+    assert q_disturbed == pytest.approx(q, rel=1e-4)
+
+
+def test_start_up_moves_a_whole_record_fit(tmp_path):
+    table = waveform.read_table(pulse_record(tmp_path, start_up=True), ("vin", "vout", "p1e", "p2e"))
+    u_phase1, u_phase2, x1, fs = pulse_fit.sequences(table)
+    f0, q, _ = biquad.centre(*pulse_fit.fit(u_phase1, u_phase2, x1, start=2), fs)
+    assert abs(f0 / 1.0010e6 - 1) > 1e-3 or abs(q / 4.979 - 1) > 1e-3
+
+
+def test_pulse_at_record_start(tmp_path):
+    table = waveform.read_table(pulse_record(tmp_path), ("vin", "vout", "p1e", "p2e"))
+    u_phase1, u_phase2, x1, _ = pulse_fit.sequences(table)
+    start = pulse_fit.pulse_start(u_phase1 + u_phase2)
+    assert start == SETTLING
+    with pytest.raises(ValueError, match="too early"):
+        pulse_fit.fit(u_phase1[start - 2:], u_phase2[start - 2:], x1[start - 2:])
 
 
 # A late slip is absorbed by b2 and leaves f0, Q and the gain magnitude
