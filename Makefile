@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1
+DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1 natif_array2 natif_int2
 EXTRACTED := natif_int1 natif_int1_open
 
 BENCH    ?= pulse
@@ -56,6 +56,8 @@ layout: $(DRAWN:%=build/layout/%.mag) $(EXTRACTED:%=build/layout/%.spice)
 
 build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
+build/layout/natif_array2.mag: layout/natif_array2_grid.tcl
+build/layout/natif_int2.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array2.mag
 
 # Flat names keep the instance with an underscore, as in the benches' probes.
 # Magic writes the wiring capacitors in a new order on every run, so they are

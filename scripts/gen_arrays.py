@@ -4,7 +4,7 @@
 # ==============================================================================
 """Types out xschem/natif_array1.sch, xschem/natif_array2.sch, the switch
 sweep deck benches/blocks/switch_ron.sp and, for a drawn array, the unit grid
-that its layout script reads (layout/natif_array1_grid.tcl), all from the
+that its layout script reads (layout/CELL_grid.tcl), all from the
 sizes below.
 
 Run from the project root: python3 scripts/gen_arrays.py
@@ -36,7 +36,7 @@ ARRAYS = {
         "branches": [("A", 8, ("bpp", "bpn"), +1)],
         "feedback": ("F2", 27),
         "grid": (8, 9),
-        "drawn": False,
+        "drawn": True,
         "title": "natif_array2.sch - second integrator capacitors and switches",
     },
 }

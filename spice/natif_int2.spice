@@ -8,11 +8,4 @@
 xarray bpp bpn outp outn sump sumn vicm por p1 p1b p2 p2b p1e p2e vdd vss natif_array2
 xota   sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss natif_ota
 xcmfb  outp outn cmfb vocm vbref por p1 p1b p2 p2b vdd vss natif_cmfb
-
-* Wire-load estimates of the OTA and CMFB, which are drawn without them
-cwoutp  outp vss 20f
-cwoutn  outn vss 20f
-cwinp   sumn vss 10f
-cwinn   sump vss 10f
-cwcmfb  cmfb vss 20f
 .ends natif_int2
