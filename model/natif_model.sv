@@ -6,15 +6,15 @@
 // difference. A branch of side s samples one side of its source against
 // vicm in phase 1 and is connected between the other side of its source
 // and the summing node in phase 2. The summing node sits at -x/A0, and CF
-// holds its charge through phase 1. Charge balance over phase 2, for an
-// integrator of output x and branches C_i (phase-1 sample a_i, phase-2
-// source b_i), gives
+// and the node's own capacitance to ground CS hold their charge through
+// phase 1. Charge balance over phase 2, for an integrator of output x and
+// branches C_i (phase-1 sample a_i, phase-2 source b_i), gives
 //
-//     CF (1 + 1/A0) (x[n] - x[n-1]) + (sum C_i / A0) x[n] = sum C_i (a_i - b_i)
+//     (CF (1 + 1/A0) + CS/A0) (x[n] - x[n-1]) + (sum C_i / A0) x[n] = sum C_i (a_i - b_i)
 //
 // Incomplete settling leaves eps of the charge of phase 2 untransferred
-// when the summing node opens, which turns CF (1 + 1/A0) into
-// G = CF (1 + 1/A0)/(1 - eps).
+// when the summing node opens, which gives
+// G = (CF (1 + 1/A0) + CS/A0)/(1 - eps).
 // With o the opposite side and L = sum C_i / A0, the four equations are
 //
 //     G1s (x1s[n] - x1s[n-1]) + L1s x1s[n] = CINs (uo[n-1/2] - us[n])
@@ -40,6 +40,7 @@ module natif_model (
     input  real  cin_p, cin_n, cd_p, cd_n, cb_p, cb_n, cf1_p, cf1_n,
     input  real  ca_p, ca_n, cf2_p, cf2_n,
     input  real  a0_1, a0_2, eps_1, eps_2,
+    input  real  cs1_p, cs1_n, cs2_p, cs2_n,
     output real  x1
 );
 
@@ -80,10 +81,10 @@ module natif_model (
             x2_n <= 0.0;
         end else begin
             // Feedback with gain and settling error
-            g1_p = cf1_p * (1.0 + 1.0 / a0_1) / (1.0 - eps_1);
-            g1_n = cf1_n * (1.0 + 1.0 / a0_1) / (1.0 - eps_1);
-            g2_p = cf2_p * (1.0 + 1.0 / a0_2) / (1.0 - eps_2);
-            g2_n = cf2_n * (1.0 + 1.0 / a0_2) / (1.0 - eps_2);
+            g1_p = (cf1_p * (1.0 + 1.0 / a0_1) + cs1_p / a0_1) / (1.0 - eps_1);
+            g1_n = (cf1_n * (1.0 + 1.0 / a0_1) + cs1_n / a0_1) / (1.0 - eps_1);
+            g2_p = (cf2_p * (1.0 + 1.0 / a0_2) + cs2_p / a0_2) / (1.0 - eps_2);
+            g2_n = (cf2_n * (1.0 + 1.0 / a0_2) + cs2_n / a0_2) / (1.0 - eps_2);
 
             // Second integrator: m2 x2s + CAs x1o = r2
             m2_p = g2_p + ca_p / a0_2;

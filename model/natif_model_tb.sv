@@ -6,11 +6,11 @@
 
 module natif_model_tb;
 
-    localparam int COUNT = 17;
+    localparam int COUNT = 21;
 
     string names [COUNT] = '{"cin_p", "cin_n", "cd_p", "cd_n", "cb_p", "cb_n", "cf1_p", "cf1_n",
                              "ca_p", "ca_n", "cf2_p", "cf2_n", "a0_1", "a0_2", "eps_1", "eps_2",
-                             "fclk"};
+                             "fclk", "cs1_p", "cs1_n", "cs2_p", "cs2_n"};
 
     real sets [$];
     real u_phase1 [$];
@@ -23,11 +23,13 @@ module natif_model_tb;
     real  x1;
     real  cin_p, cin_n, cd_p, cd_n, cb_p, cb_n, cf1_p, cf1_n;
     real  ca_p, ca_n, cf2_p, cf2_n, a0_1, a0_2, eps_1, eps_2, fclk;
+    real  cs1_p, cs1_n, cs2_p, cs2_n;
 
     natif_model dut (
         .phase1, .phase2, .reset, .u,
         .cin_p, .cin_n, .cd_p, .cd_n, .cb_p, .cb_n, .cf1_p, .cf1_n,
         .ca_p, .ca_n, .cf2_p, .cf2_n, .a0_1, .a0_2, .eps_1, .eps_2,
+        .cs1_p, .cs1_n, .cs2_p, .cs2_n,
         .x1
     );
 
@@ -108,6 +110,8 @@ module natif_model_tb;
         a0_1  = sets[base + 12]; a0_2  = sets[base + 13];
         eps_1 = sets[base + 14]; eps_2 = sets[base + 15];
         fclk  = sets[base + 16];
+        cs1_p = sets[base + 17]; cs1_n = sets[base + 18];
+        cs2_p = sets[base + 19]; cs2_n = sets[base + 20];
         if (fclk <= 0.0)
             $fatal(1, "parameter set %0d: fclk must be positive", set);
     endtask

@@ -20,7 +20,8 @@ import waveform
 from waveform import MeasurementError
 
 ROOT      = Path(__file__).resolve().parent.parent
-LIMIT_S   = {"block": 300, "pulse": 1800}
+LIMIT_S   = {"block": 300, "pulse": 1800, "loop": 900}
+GAIN_GAP_DB = 1.0
 FIGURE    = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 FAILURES  = re.compile(r"timestep too small|^error|simulation\(s\) aborted|no such vector|is not available|"
                        r"singular matrix|measure .* failed|out of interval", re.IGNORECASE | re.MULTILINE)
@@ -136,14 +137,44 @@ def transistor_pulse(folder, header, netlist, clock):
     return u_phase1, u_phase2, b, a, fs
 
 
+def filter_gains(folder, header, netlist):
+    """DC gain of each OTA in its phase-2 network of the filter, from the loop deck."""
+    run = folder / "loop"
+    run.mkdir(parents=True, exist_ok=True)
+    deck = inline(ROOT / "benches" / "static.sp", defined(netlist))
+    title, body = deck.split("\n", 1)
+    target = run / "run.sp"
+    target.write_text("\n".join([title, f".include {header}", f".include {netlist}", body, ""]))
+    return network_gains(ngspice(target, run, "loop"), target)
+
+
+def network_gains(text, where):
+    """OTA1 and OTA2 gains in phase 2 from the loop deck's log."""
+    gains, network = {}, None
+    for line in text.splitlines():
+        header_line = re.match(r"^\s*(ota[12]) (phase[12])\s*$", line)
+        if header_line:
+            network = header_line.group(1) + "_" + header_line.group(2)
+            continue
+        match = FIGURE.match(line)
+        if match and match.group(1) == "ota_gain_db" and network:
+            gains[network] = waveform.number(match.group(2), f"{where}: ota_gain_db of {network}")
+    missing = [name for name in ("ota1_phase2", "ota2_phase2") if name not in gains]
+    if missing:
+        raise MeasurementError(f"{where}: no ota_gain_db for {', '.join(missing)}")
+    return gains["ota1_phase2"], gains["ota2_phase2"]
+
+
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 
-def model_parameters(total, a0, eps, fclk):
+def model_parameters(total, a0, eps, fclk, ground=None):
     values = model_run.parameters(a0=a0, eps=eps, fclk=fclk)
     for (role, side), farads in total.items():
         values[f"{role.lower()}_{side.lower()}"] = farads
+    for (role, side), farads in (ground or {}).items():
+        values[f"cs{role[-1]}_{side.lower()}"] = farads
     return values
 
 
@@ -185,8 +216,9 @@ def measure():
     if os.environ.get("SIGNOFF_FCLK"):
         clock["fclk"] = f"{waveform.number(os.environ['SIGNOFF_FCLK'], 'SIGNOFF_FCLK'):.8g}"
 
-    # capacitors of the netlist under test
-    total, count = netlist_caps.branch_capacitors([netlist])
+    # capacitors of the netlist under test, units alone and with their wiring
+    units_only, count, plates, ground = netlist_caps.capacitors([netlist])
+    total = {key: units_only[key] + plates[key] for key in units_only}
 
     # OTA gain, integrating window and settling at this corner
     gains = figures(block(folder, header, netlist, "benches/blocks/ota_loop.sp"),
@@ -208,6 +240,7 @@ def measure():
         settle[ota] = figures(text, ("settle_error",), f"ota_settle {ota}")["settle_error"]
     a0 = (10 ** (gains["dc_gain_db_ota1_ph2"] / 20), 10 ** (gains["dc_gain_db_ota2_ph2"] / 20))
     eps = (settle["ota1"], settle["ota2"])
+    in_filter = filter_gains(folder, header, netlist)
 
     # transistors and model on the same input samples
     u_phase1, u_phase2, b, a, fs = transistor_pulse(folder, header, netlist, clock)
@@ -215,9 +248,11 @@ def measure():
         f0_transistors, q_transistors, _ = biquad.centre(b, a, fs)
     except ValueError as error:
         raise MeasurementError(f"{folder / 'pulse'}: {error}") from None
-    nominal = model_parameters(total, a0, eps, fs)
-    records = model_run.run(folder / "model", [nominal], u_phase1, u_phase2)
+    nominal = model_parameters(total, a0, eps, fs, ground)
+    bare = model_parameters(units_only, a0, eps, fs)
+    records = model_run.run(folder / "model", [nominal, bare], u_phase1, u_phase2)
     f0_model, q_model, _ = model_run.centre(u_phase1, u_phase2, records[0], fs)
+    f0_bare = model_run.centre(u_phase1, u_phase2, records[1], fs)[0]
 
     # capacitor-ratio spread around the model's own figures
     sets = drawn(nominal, count, arguments.draws, arguments.sigma, arguments.seed)
@@ -243,7 +278,9 @@ def measure():
           + " ".join(f"{count[role, 'P']}/{count[role, 'N']}" for role in netlist_caps.ROLES))
     waveform.report([
         ("a0_db_ota1",          gains["dc_gain_db_ota1_ph2"]),
+        ("a0_filter_db_ota1",   in_filter[0]),
         ("a0_db_ota2",          gains["dc_gain_db_ota2_ph2"]),
+        ("a0_filter_db_ota2",   in_filter[1]),
         ("window_ns",           window),
         ("settle_error_ota1",   eps[0]),
         ("settle_error_ota2",   eps[1]),
@@ -258,7 +295,14 @@ def measure():
         ("q",                   q_transistors * (1 - 3 * q_sigma)),
         ("q",                   q_transistors * (1 + 3 * q_sigma)),
         ("model_error_pct",     100 * abs(f0_model - f0_transistors) / f0_transistors),
+        ("model_error_units_pct", 100 * abs(f0_bare - f0_transistors) / f0_transistors),
+        ("wiring_shift_pct",    100 * (f0_model - f0_bare) / f0_bare),
     ])
+    for ota, block_gain, filter_gain in (("OTA1", gains["dc_gain_db_ota1_ph2"], in_filter[0]),
+                                         ("OTA2", gains["dc_gain_db_ota2_ph2"], in_filter[1])):
+        if abs(block_gain - filter_gain) > GAIN_GAP_DB:
+            raise MeasurementError(f"{ota} gain {block_gain:.2f} dB in its block run against "
+                                   f"{filter_gain:.2f} dB in the filter, more than {GAIN_GAP_DB:g} dB apart")
 
 
 def mean(total, role):

@@ -38,7 +38,7 @@ PULSE_HEIGHT  = 0.4
 
 BRANCHES = ("CIN", "CD", "CB", "CF1", "CA", "CF2")
 NAMES = ([f"{branch.lower()}_{side}" for branch in BRANCHES for side in ("p", "n")]
-         + ["a0_1", "a0_2", "eps_1", "eps_2", "fclk"])
+         + ["a0_1", "a0_2", "eps_1", "eps_2", "fclk", "cs1_p", "cs1_n", "cs2_p", "cs2_n"])
 
 # Held in place of an infinite gain, which the testbench cannot read
 IDEAL_GAIN = 1e15
@@ -59,7 +59,8 @@ def parameters(units=biquad.DESIGN, a0=IDEAL_GAIN, eps=0.0, fclk=biquad.FS, unit
     for branch in BRANCHES:
         values[f"{branch.lower()}_p"] = units[branch] * unit
         values[f"{branch.lower()}_n"] = units[branch] * unit
-    values.update(a0_1=a0_1, a0_2=a0_2, eps_1=eps_1, eps_2=eps_2, fclk=fclk)
+    values.update(a0_1=a0_1, a0_2=a0_2, eps_1=eps_1, eps_2=eps_2, fclk=fclk,
+                  cs1_p=0.0, cs1_n=0.0, cs2_p=0.0, cs2_n=0.0)
     return values
 
 

@@ -3,6 +3,7 @@
 # netlist_caps.py                Branch capacitors read from a netlist
 # ==============================================================================
 
+import re
 import shlex
 import sys
 from collections import defaultdict
@@ -15,23 +16,42 @@ MIM_MODEL   = "sky130_fd_pr__cap_mim_m3_1"
 MIM_DENSITY = 2e-15        # F/um^2, nominal
 MIM_SHRINK  = 0.15         # um added to W and L
 
-SUMMING  = {"sump": "P", "sumn": "N"}
-OUTPUTS  = {"outp", "outn"}
-FEEDBACK = {"natif_array1": "CF1", "natif_int1": "CF1", "natif_array2": "CF2", "natif_int2": "CF2"}
-
-# Ports that a branch's bottom plate is switched to, by role
-SOURCES = {
-    frozenset({"inp", "inn"}):   "CIN",
-    frozenset({"outp", "outn"}): "CD",
-    frozenset({"lpp", "lpn"}):   "CB",
-    frozenset({"bpp", "bpn"}):   "CA",
+# Each integrator by the cell that holds it: the prefix of its summing nodes,
+# its feedback branch, its outputs and the source ports of its input branches.
+# In the flat macro the second integrator's outputs are lpp/lpn and its input
+# is the first integrator's output.
+FIRST = {"feedback": "CF1", "outputs": ("outp", "outn"),
+         "sources": {frozenset({"inp", "inn"}): "CIN", frozenset({"outp", "outn"}): "CD",
+                     frozenset({"lpp", "lpn"}): "CB"}}
+SECOND = {"feedback": "CF2", "outputs": ("outp", "outn"),
+          "sources": {frozenset({"bpp", "bpn"}): "CA"}}
+SECOND_IN_MACRO = {"feedback": "CF2", "outputs": ("lpp", "lpn"),
+                   "sources": {frozenset({"outp", "outn"}): "CA"}}
+INTEGRATORS = {
+    "natif_array1": {"": FIRST},
+    "natif_int1":   {"": FIRST},
+    "natif_array2": {"": SECOND},
+    "natif_int2":   {"": SECOND},
+    "natif_filter": {"xint1_": FIRST, "xint2_": SECOND_IN_MACRO},
 }
 ROLES = ("CIN", "CD", "CB", "CF1", "CA", "CF2")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(f|p|n|u|m|)f?$", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
+
+def spice_value(text, what):
+    """A SPICE number with an optional scale letter, as Magic writes capacitors."""
+    match = VALUE.match(text)
+    if not match:
+        raise MeasurementError(f"{what} is not a capacitance: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
 
 def logical_lines(text):
     lines = []
@@ -44,7 +64,7 @@ def logical_lines(text):
 
 
 def subcircuits(paths):
-    """Return {name: (ports, [fields of each instance])}, lower case."""
+    """Return {name: (ports, [fields of each instance], path, [(net, net, farads)])}, lower case."""
     cells = {}
     for path in paths:
         path = Path(path)
@@ -52,6 +72,9 @@ def subcircuits(paths):
             raise MeasurementError(f"{path}: netlist not found")
         name = None
         for line in logical_lines(path.read_text(errors="replace")):
+            line = line.split("$")[0]
+            if line.lstrip().startswith("*"):
+                continue
             try:
                 fields = shlex.split(line)
             except ValueError as error:
@@ -62,11 +85,14 @@ def subcircuits(paths):
             if keyword == ".subckt":
                 name = fields[1].lower()
                 ports = [field.lower() for field in fields[2:] if "=" not in field]
-                cells[name] = (ports, [], path)
+                cells[name] = (ports, [], path, [])
             elif keyword == ".ends":
                 name = None
             elif name is not None and keyword[0] == "x":
                 cells[name][1].append(fields)
+            elif name is not None and keyword[0] == "c" and len(fields) >= 4:
+                farads = spice_value(fields[3], f"{path}: {fields[0]}")
+                cells[name][3].append((fields[1].lower(), fields[2].lower(), farads))
     return cells
 
 
@@ -117,62 +143,122 @@ def switch_neighbours(instances):
 
 
 def array_units(cell, path, instances):
-    """Return [(role, side, farads, units)] for every instance of one array cell."""
+    """Return [(role, side, farads, units, top, bottom)] for every MIM instance of one cell."""
     neighbours = switch_neighbours(instances)
     found = []
-    for fields in instances:
-        if model_of(fields) != MIM_MODEL:
-            continue
-        plates = set(nets_of(fields))
-        if len(plates) != 2:
-            continue
-        value, units = unit_value(path, fields)
-
-        summing = plates & SUMMING.keys()
-        if summing and plates - summing <= OUTPUTS and len(plates - summing) == 1:
-            found.append((FEEDBACK[cell], SUMMING[summing.pop()], value, units))
-            continue
-
-        for top in plates:
-            sides = {SUMMING[net] for net in neighbours[top] if net in SUMMING}
-            if len(sides) != 1:
+    for prefix, integrator in INTEGRATORS[cell].items():
+        summing = {f"{prefix}sump": "P", f"{prefix}sumn": "N"}
+        outputs = set(integrator["outputs"])
+        source_ports = {port for pair in integrator["sources"] for port in pair}
+        for fields in instances:
+            if model_of(fields) != MIM_MODEL:
                 continue
-            bottom = (plates - {top}).pop()
-            sources = frozenset(neighbours[bottom] & {port for ports in SOURCES for port in ports})
-            if sources not in SOURCES:
-                raise MeasurementError(f"{path}: {fields[0]} in {cell} has its bottom plate switched "
-                                       f"to {', '.join(sorted(neighbours[bottom])) or 'nothing'}, "
-                                       f"not to one pair of source ports")
-            found.append((SOURCES[sources], sides.pop(), value, units))
-            break
+            plates = set(nets_of(fields))
+            if len(plates) != 2:
+                continue
+            value, units = unit_value(path, fields)
+
+            on_summing = plates & summing.keys()
+            if on_summing and len(plates - on_summing) == 1 and plates - on_summing <= outputs:
+                top = on_summing.pop()
+                found.append((integrator["feedback"], summing[top], value, units, top, (plates - {top}).pop()))
+                continue
+
+            for top in plates:
+                sides = {summing[net] for net in neighbours[top] if net in summing}
+                if len(sides) != 1:
+                    continue
+                bottom = (plates - {top}).pop()
+                sources = frozenset(neighbours[bottom] & source_ports)
+                if sources not in integrator["sources"]:
+                    raise MeasurementError(f"{path}: {fields[0]} in {cell} has its bottom plate switched "
+                                           f"to {', '.join(sorted(neighbours[bottom])) or 'nothing'}, "
+                                           f"not to one pair of source ports")
+                found.append((integrator["sources"][sources], sides.pop(), value, units, top, bottom))
+                break
     return found
 
 
 def branch_capacitors(paths):
-    """Total capacitance of every branch and side, in farads, with unit counts."""
+    """Total MIM capacitance of every branch and side, in farads, with unit counts."""
+    total, count, _, _ = capacitors(paths)
+    return total, count
+
+
+def capacitors(paths):
+    """MIM totals and unit counts, as branch_capacitors gives, and the wiring.
+
+    The wiring is the extracted capacitance between each branch's own plate
+    nets, added to that branch, and each summing node's capacitance to
+    ground, keyed by feedback role and side. A capacitance from a summing
+    node or a top-plate bus to the other side's output or bottom plate
+    counts against that branch, since the two sides move in opposite
+    directions.
+    """
     cells = subcircuits(paths)
     total = {(role, side): 0.0 for role in ROLES for side in "PN"}
     count = {(role, side): 0 for role in ROLES for side in "PN"}
+    plates = {(role, side): 0.0 for role in ROLES for side in "PN"}
+    ground = {}
     holders = {}
-    for cell, (ports, instances, path) in cells.items():
-        if cell not in FEEDBACK:
+    for cell, (ports, instances, path, parasitics) in cells.items():
+        if cell not in INTEGRATORS:
             continue
-        for role, side, value, units in array_units(cell, path, instances):
+        plate_nets = defaultdict(set)
+        for role, side, value, units, top, bottom in array_units(cell, path, instances):
             if holders.setdefault(role, cell) != cell:
                 raise MeasurementError(f"{path}: units of {role} in both {holders[role]} and {cell}")
             total[role, side] += value
             count[role, side] += units
+            plate_nets[role, side].add((top, bottom))
+
+        pairs = {}
+        for prefix, integrator in INTEGRATORS[cell].items():
+            feedback = integrator["feedback"]
+            summing = {"P": f"{prefix}sump", "N": f"{prefix}sumn"}
+            output = dict(zip("PN", integrator["outputs"]))
+            roles = set(integrator["sources"].values())
+            for side in "PN":
+                ground[feedback, side] = 0.0
+                tops = {top for role in roles for top, _ in plate_nets[role, side]}
+                for other in "PN":
+                    sign = 1.0 if other == side else -1.0
+                    pairs[frozenset({summing[side], output[other]})] = (feedback, side, sign)
+                    # a top-plate bus sees the other side's bottom plates and
+                    # outputs as branches and feedback of the opposite sign
+                    for top in tops:
+                        pairs[frozenset({top, output[other]})] = (feedback, side, sign)
+                        for role in roles:
+                            for _, bottom in plate_nets[role, other]:
+                                pairs[frozenset({top, bottom})] = (role, side, sign)
+
+        for first, second, farads in parasitics:
+            pair = frozenset({first, second})
+            if pair in pairs:
+                role, side, sign = pairs[pair]
+                plates[role, side] += sign * farads
+                continue
+            for prefix, integrator in INTEGRATORS[cell].items():
+                for side in "PN":
+                    node = f"{prefix}sum{side.lower()}"
+                    if node in pair:
+                        # the other summing node moves the opposite way, so it counts twice
+                        other = f"{prefix}sum{'n' if side == 'P' else 'p'}"
+                        ground[integrator["feedback"], side] += farads * (2.0 if other in pair else 1.0)
 
     missing = [f"{role} {side}" for (role, side), value in total.items() if value == 0]
     if missing:
         names = ", ".join(str(path) for path in paths)
         raise MeasurementError(f"{names}: no units of {', '.join(missing)}")
-    return total, count
+    return total, count, plates, ground
 
 
 if __name__ == "__main__":
     def measure():
-        total, count = branch_capacitors(sys.argv[1:])
+        total, count, plates, ground = capacitors(sys.argv[1:])
         for (role, side), value in total.items():
-            print(f"{role}_{side} = {value * 1e15:.3f} fF ({count[role, side]} units)")
+            print(f"{role}_{side} = {value * 1e15:.3f} fF ({count[role, side]} units, "
+                  f"{plates[role, side] * 1e15:+.3f} fF between the plates)")
+        for (role, side), value in ground.items():
+            print(f"{role}_{side}_summing_ground = {value * 1e15:.3f} fF")
     waveform.main(measure)

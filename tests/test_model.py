@@ -21,16 +21,16 @@ UNITS = biquad.DESIGN
 # Closed form with gain and settling error
 # ------------------------------------------------------------------------------
 
-def closed_form(a0=math.inf, eps=(0.0, 0.0), units=UNITS):
-    """b and a of x1/w with CF (1 + 1/A0)/(1 - eps) and the summing-node leak.
+def closed_form(a0=math.inf, eps=(0.0, 0.0), units=UNITS, cs=(0.0, 0.0)):
+    """b and a of x1/w with (CF (1 + 1/A0) + CS/A0)/(1 - eps) and the summing-node leak.
 
     From G1 (x1 - x1') + L1 x1 = -CIN w - CD (x1 + x1') - CB (x2 + x2') and
     G2 (x2 - x2') + L2 x2 = CA (x1 + x1'), with x2 eliminated.
     """
     cin, cd, cb = units["CIN"], units["CD"], units["CB"]
     cf1, ca, cf2 = units["CF1"], units["CA"], units["CF2"]
-    g1 = cf1 * (1 + 1 / a0) / (1 - eps[0])
-    g2 = cf2 * (1 + 1 / a0) / (1 - eps[1])
+    g1 = (cf1 * (1 + 1 / a0) + cs[0] / a0) / (1 - eps[0])
+    g2 = (cf2 * (1 + 1 / a0) + cs[1] / a0) / (1 - eps[1])
     l1 = (cin + cd + cb) / a0
     l2 = ca / a0
     first = g1 + l1 + cd
@@ -87,6 +87,21 @@ def test_gain_of_40_db(tmp_path):
     assert abs(q - q_expected) < 0.01 * (q_ideal - q_expected)
     assert f0 == pytest.approx(f0_expected, rel=1e-7)
     assert gain == pytest.approx(gain_expected, abs=1e-6)
+
+
+# CS/A0 adds to CF: 30 units on 59 at a gain of 40 dB lower k1 by 0.5%, so
+# f0 falls by about 0.25%, and 15 units on 27 lower k2 by the same
+@pytest.mark.parametrize("cs", [(30.0, 0.0), (0.0, 15.0)])
+def test_summing_node_capacitance(tmp_path, cs):
+    values = model_run.parameters(a0=100.0)
+    values.update(cs1_p=cs[0] * model_run.UNIT, cs1_n=cs[0] * model_run.UNIT,
+                  cs2_p=cs[1] * model_run.UNIT, cs2_n=cs[1] * model_run.UNIT)
+    f0, q, _ = model_run.pulse(tmp_path, values)[0]
+    f0_expected, q_expected, _ = biquad.centre(*closed_form(a0=100.0, cs=cs))
+    f0_without = biquad.centre(*closed_form(a0=100.0))[0]
+    assert f0 == pytest.approx(f0_expected, rel=1e-7)
+    assert q == pytest.approx(q_expected, rel=1e-5)
+    assert 1 - f0 / f0_without == pytest.approx(0.0025, rel=0.1)
 
 
 def test_gain_of_each_amplifier(tmp_path):

@@ -34,6 +34,35 @@ def test_branches_by_connection():
         assert total[key] == pytest.approx(units * UNIT, rel=1e-9), key
 
 
+def test_wiring_between_plates_and_to_ground():
+    _, _, plates, ground = netlist_caps.capacitors([CASE])
+    expected = {("CB", "P"): 4e-15, ("CB", "N"): 2e-15, ("CF1", "P"): 4e-15, ("CF1", "N"): -1.5e-15}
+    for key, value in plates.items():
+        assert value == pytest.approx(expected.get(key, 0.0), abs=1e-21), key
+    assert ground["CF1", "P"] == pytest.approx(19e-15, abs=1e-21)
+    assert ground["CF1", "N"] == pytest.approx(14e-15, abs=1e-21)
+    assert ground["CF2", "P"] == ground["CF2", "N"] == 0.0
+
+
+def test_both_integrators_of_the_flat_macro():
+    _, count, plates, ground = netlist_caps.capacitors([CASES / "macro_caps.spice"])
+    assert count == {("CIN", "P"): 1, ("CIN", "N"): 1, ("CD", "P"): 1, ("CD", "N"): 1,
+                     ("CB", "P"): 2, ("CB", "N"): 2, ("CF1", "P"): 3, ("CF1", "N"): 3,
+                     ("CA", "P"): 1, ("CA", "N"): 2, ("CF2", "P"): 2, ("CF2", "N"): 1}
+    assert plates["CF2", "P"] == pytest.approx(2e-15, abs=1e-21)
+    assert plates["CF2", "N"] == pytest.approx(-0.5e-15, abs=1e-21)
+    assert plates["CF1", "P"] == pytest.approx(1e-15, abs=1e-21)
+    assert ground["CF2", "P"] == pytest.approx(3e-15, abs=1e-21)
+    assert ground["CF1", "P"] == ground["CF2", "N"] == 0.0
+
+
+def test_garbled_wiring_fails(tmp_path):
+    broken = tmp_path / "cells.spice"
+    broken.write_text(CASE.read_text().replace("C3 sump outp 7f", "C3 sump outp 7..f"))
+    with pytest.raises(MeasurementError, match="C3"):
+        netlist_caps.capacitors([broken])
+
+
 def test_design_arrays_from_signoff_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     lines = []
@@ -122,3 +151,40 @@ def test_draws_follow_each_side():
         values = np.array([values[name] for values in first]) / nominal[name]
         assert np.std(values) == pytest.approx(0.01 / np.sqrt(units), rel=0.1), name
         assert abs(np.mean(values) - 1) < 0.001
+
+
+# ------------------------------------------------------------------------------
+# OTA gains in the filter
+# ------------------------------------------------------------------------------
+
+LOOP_LOG = """phase1
+ota1 phase1
+loop_gain_db = 40.1
+ota_gain_db = 61.0
+ota2 phase1
+ota_gain_db = 62.0
+phase2
+ota{first} phase2
+ota_gain_db = 63.5
+ota{second} phase2
+ota_gain_db = 66.25
+"""
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_filter_gains_by_network(first, second):
+    gains = model_bench.network_gains(LOOP_LOG.format(first=first, second=second), "run.log")
+    expected = {1: 63.5, 2: 66.25} if first == 1 else {1: 66.25, 2: 63.5}
+    assert gains == (expected[1], expected[2])
+
+
+def test_filter_gain_missing_fails():
+    text = LOOP_LOG.format(first=1, second=2).replace("ota2 phase2", "ota2 phase3")
+    with pytest.raises(MeasurementError, match="ota2_phase2"):
+        model_bench.network_gains(text, "run.log")
+
+
+def test_filter_gain_garbled_fails():
+    text = LOOP_LOG.format(first=1, second=2).replace("63.5", "6.3.5")
+    with pytest.raises(MeasurementError, match="ota1_phase2"):
+        model_bench.network_gains(text, "run.log")

@@ -6,62 +6,32 @@ NATIF OTA loop gain in the filter networks
 .include cells.spice
 
 * ==============================================================================
-* Stand-in bias
+* Bias
 * ==============================================================================
-* The cascode gates and vicm come from ideal servos that hold the replica drains
-* where natif_bias will hold them, so the OTA sees the contract voltages exactly.
-* Each servo output has a 1 ms RC, because a servo without a pole rings at the
-* timestep in a transient.
-.subckt standin_bias vbp vbpc vbnc vbn vbref vicm vdd vss
-iref1  vdd vbn   15u
-rref1  vdd vbn   10meg
-xn1    n1 vbn vss vss     sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xn2    vbn vbnc n1 vss    sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-iref2  vdd vbref 15u
-rref2  vdd vbref 10meg
-xn3    n3 vbref vss vss   sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xn4    vbref vbnc n3 vss  sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-en     vbncs vss nref n1  1e3
-rn     vbncs vbnc         100meg
-cn     vbnc vss           10p
-vnref  nref vss           0.3
-
-iref3  vbp vss   15u
-rref3  vbp vss   10meg
-xp1    p1 vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
-xp2    vbp vbpc p1 vdd    sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
-ep     vbpcs vss pref p1  1e3
-rp     vbpcs vbpc         100meg
-cp     vbpc vss           10p
-vpref  vdd pref           0.3
-
-xtc    tc vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048333 nrs=0.048333
-xrep   vss vicm tc tc     sky130_fd_pr__pfet_01v8 L=0.5 W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
-eicm   vicms vss tref tc  1e3
-ricm   vicms vicm         100meg
-cicm   vicm vss           10p
-vtref  vdd tref           0.35
-.ends
+* natif_bias makes the bias, vicm and vocm at the corner, as in the filter.
+* Its clock input is held, which keeps por high and leaves the rest alone.
+iref   vdd iref 10u
+rref   vdd iref 10meg
+vp1    p1 0 0
+xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por vdd 0 natif_bias
 
 * ==============================================================================
 * Supplies and references
 * ==============================================================================
 vdd    vdd  0  {vdd}
 vddota vddota 0 {vdd}
-vocm   vocm 0  0.6
 
 * ==============================================================================
 * OTA1, phase 2
 * ==============================================================================
-xbias1 vbp1 vbpc1 vbnc1 vbn1 vbref1 vicm1 vdd 0 standin_bias
-xota1  gp1 gn1 op1 on1 cmo1 vbp1 vbpc1 vbnc1 vbn1 vddota 0 natif_ota
-xcmfb1 op1 on1 cmc1 vocm vbref1 0 0 vdd vdd 0 vdd 0 natif_cmfb
+xota1  gp1 gn1 op1 on1 cmo1 vbp vbpc vbnc vbn vddota 0 natif_ota
+xcmfb1 op1 on1 cmc1 vocm vbref 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
 * Network
 cf1p   op1 sn1   2.95p
 cf1n   on1 sp1   2.95p
-cb1p   sp1 vicm1 1.4p
-cb1n   sn1 vicm1 1.4p
+cb1p   sp1 vicm 1.4p
+cb1n   sn1 vicm 1.4p
 cl1p   op1 0     1.4p
 cl1n   on1 0     1.4p
 cd1    op1 on1   0.2p
@@ -77,8 +47,8 @@ vc1    cmo1 cmc1 dc 0 ac 1
 ic1    0 cmo1    dc 0 ac 0
 
 * DC paths
-lsp1   sp1 vicm1 1G
-lsn1   sn1 vicm1 1G
+lsp1   sp1 vicm 1G
+lsn1   sn1 vicm 1G
 lop1   op1 vocm  1G
 lon1   on1 vocm  1G
 lcm1   cmc1 cms1 1G
@@ -87,9 +57,8 @@ vcms1  cms1 0    0.7
 * ==============================================================================
 * OTA1, phase 1
 * ==============================================================================
-xbias2 vbp2 vbpc2 vbnc2 vbn2 vbref2 vicm2 vdd 0 standin_bias
-xota2  gp2 gn2 op2 on2 cmo2 vbp2 vbpc2 vbnc2 vbn2 vdd 0 natif_ota
-xcmfb2 op2 on2 cmc2 vocm vbref2 0 vdd 0 0 vdd vdd 0 natif_cmfb
+xota2  gp2 gn2 op2 on2 cmo2 vbp vbpc vbnc vbn vdd 0 natif_ota
+xcmfb2 op2 on2 cmc2 vocm vbref 0 vdd 0 0 vdd vdd 0 natif_cmfb
 
 * Network
 cf2p   op2 sn2   2.95p
@@ -106,8 +75,8 @@ vc2    cmo2 cmc2 dc 0 ac 1
 ic2    0 cmo2    dc 0 ac 0
 
 * DC paths
-lsp2   sp2 vicm2 1G
-lsn2   sn2 vicm2 1G
+lsp2   sp2 vicm 1G
+lsn2   sn2 vicm 1G
 lop2   op2 vocm  1G
 lon2   on2 vocm  1G
 lcm2   cmc2 cms2 1G
@@ -116,15 +85,14 @@ vcms2  cms2 0    0.7
 * ==============================================================================
 * OTA2, phase 2
 * ==============================================================================
-xbias3 vbp3 vbpc3 vbnc3 vbn3 vbref3 vicm3 vdd 0 standin_bias
-xota3  gp3 gn3 op3 on3 cmo3 vbp3 vbpc3 vbnc3 vbn3 vdd 0 natif_ota
-xcmfb3 op3 on3 cmc3 vocm vbref3 0 0 vdd vdd 0 vdd 0 natif_cmfb
+xota3  gp3 gn3 op3 on3 cmo3 vbp vbpc vbnc vbn vdd 0 natif_ota
+xcmfb3 op3 on3 cmc3 vocm vbref 0 0 vdd vdd 0 vdd 0 natif_cmfb
 
 * Network
 cf3p   op3 sn3   1.35p
 cf3n   on3 sp3   1.35p
-cb3p   sp3 vicm3 0.4p
-cb3n   sn3 vicm3 0.4p
+cb3p   sp3 vicm 0.4p
+cb3n   sn3 vicm 0.4p
 cl3p   op3 0     1.0p
 cl3n   on3 0     1.0p
 
@@ -137,8 +105,8 @@ vc3    cmo3 cmc3 dc 0 ac 1
 ic3    0 cmo3    dc 0 ac 0
 
 * DC paths
-lsp3   sp3 vicm3 1G
-lsn3   sn3 vicm3 1G
+lsp3   sp3 vicm 1G
+lsn3   sn3 vicm 1G
 lop3   op3 vocm  1G
 lon3   on3 vocm  1G
 lcm3   cmc3 cms3 1G
@@ -147,9 +115,8 @@ vcms3  cms3 0    0.7
 * ==============================================================================
 * OTA2, phase 1
 * ==============================================================================
-xbias4 vbp4 vbpc4 vbnc4 vbn4 vbref4 vicm4 vdd 0 standin_bias
-xota4  gp4 gn4 op4 on4 cmo4 vbp4 vbpc4 vbnc4 vbn4 vdd 0 natif_ota
-xcmfb4 op4 on4 cmc4 vocm vbref4 0 vdd 0 0 vdd vdd 0 natif_cmfb
+xota4  gp4 gn4 op4 on4 cmo4 vbp vbpc vbnc vbn vdd 0 natif_ota
+xcmfb4 op4 on4 cmc4 vocm vbref 0 vdd 0 0 vdd vdd 0 natif_cmfb
 
 * Network
 cf4p   op4 sn4   1.35p
@@ -166,8 +133,8 @@ vc4    cmo4 cmc4 dc 0 ac 1
 ic4    0 cmo4    dc 0 ac 0
 
 * DC paths
-lsp4   sp4 vicm4 1G
-lsn4   sn4 vicm4 1G
+lsp4   sp4 vicm 1G
+lsn4   sn4 vicm 1G
 lop4   op4 vocm  1G
 lon4   on4 vocm  1G
 lcm4   cmc4 cms4 1G
@@ -179,13 +146,13 @@ set tags = ( ota1_ph2 ota1_ph1 ota2_ph2 ota2_ph1 )
 
 * cmfb bias, Newton on the output inductor current
 op
-let tmp = v(vbref1)
+let tmp = v(vbref)
 set vc1 = "$&tmp"
-let tmp = v(vbref2)
+let tmp = v(vbref)
 set vc2 = "$&tmp"
-let tmp = v(vbref3)
+let tmp = v(vbref)
 set vc3 = "$&tmp"
-let tmp = v(vbref4)
+let tmp = v(vbref)
 set vc4 = "$&tmp"
 repeat 6
   alter @vcms1[dc] = $vc1
@@ -233,11 +200,11 @@ foreach k 1 2 3 4
   end
   let tmp = v(vdd) - v(xota{$k}.tail)
   echo "tail_vsd_{$tag} = $&tmp"
-  let tmp = v(vicm$k)
+  let tmp = v(vicm)
   echo "vicm_{$tag} = $&tmp"
   let tmp = v(cmc$k)
   echo "cmfb_{$tag} = $&tmp"
-  let tmp = (v(cmc$k) - v(vbref$k))*1e3
+  let tmp = (v(cmc$k) - v(vbref))*1e3
   echo "cmfb_minus_vbref_mv_{$tag} = $&tmp"
 end
 let tmp = -i(vddota)*1e6

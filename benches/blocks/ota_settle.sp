@@ -6,50 +6,20 @@ NATIF OTA1 phase-2 settling and slew
 .include cells.spice
 
 * ==============================================================================
-* Stand-in bias
+* Bias
 * ==============================================================================
-* The cascode gates and vicm come from ideal servos that hold the replica drains
-* where natif_bias will hold them, so the OTA sees the contract voltages exactly.
-* Each servo output has a 1 ms RC, because a servo without a pole rings at the
-* timestep in a transient.
-.subckt standin_bias vbp vbpc vbnc vbn vbref vicm vdd vss
-iref1  vdd vbn   15u
-rref1  vdd vbn   10meg
-xn1    n1 vbn vss vss     sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xn2    vbn vbnc n1 vss    sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-iref2  vdd vbref 15u
-rref2  vdd vbref 10meg
-xn3    n3 vbref vss vss   sky130_fd_pr__nfet_01v8 L=1   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
-xn4    vbref vbnc n3 vss  sky130_fd_pr__nfet_01v8 L=1   W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024167 nrs=0.024167
-en     vbncs vss nref n1  1e3
-rn     vbncs vbnc         100meg
-cn     vbnc vss           10p
-vnref  nref vss           0.3
-
-iref3  vbp vss   15u
-rref3  vbp vss   10meg
-xp1    p1 vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
-xp2    vbp vbpc p1 vdd    sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024167 nrs=0.024167
-ep     vbpcs vss pref p1  1e3
-rp     vbpcs vbpc         100meg
-cp     vbpc vss           10p
-vpref  vdd pref           0.3
-
-xtc    tc vbp vdd vdd     sky130_fd_pr__pfet_01v8 L=1   W=6  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048333 nrs=0.048333
-xrep   vss vicm tc tc     sky130_fd_pr__pfet_01v8 L=0.5 W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
-eicm   vicms vss tref tc  1e3
-ricm   vicms vicm         100meg
-cicm   vicm vss           10p
-vtref  vdd tref           0.35
-.ends
+* natif_bias makes the bias, vicm and vocm at the corner, as in the filter.
+* Its clock input is held, which keeps por high and leaves the rest alone.
+iref   vdd iref 10u
+rref   vdd iref 10meg
+vp1    p1 0 0
+xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por vdd 0 natif_bias
 
 * ==============================================================================
 * OTA1 in its phase-2 network
 * ==============================================================================
 vdd    vdd  0  {vdd}
-vocm   vocm 0  0.6
 
-xbias  vbp vbpc vbnc vbn vbref vicm vdd 0 standin_bias
 xota   sp sn op on cmfb vbp vbpc vbnc vbn vdd 0 natif_ota
 xcmfb  op on cmfb vocm vbref 0 0 vdd vdd 0 vdd 0 natif_cmfb
 

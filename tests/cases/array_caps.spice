@@ -1,7 +1,10 @@
 * array_caps.spice - two arrays with unequal branch counts, for netlist_caps.py
 * Side P: CIN 2, CD 1, CB 3, CF1 5, CA 2, CF2 4 units
 * Side N: CIN 3, CD 2, CB 1, CF1 6, CA 1, CF2 3 units
-* A dummy and a CMFB sense capacitor must not count.
+* A dummy and a CMFB sense capacitor must not count. The wiring of the first
+* integrator: CB P +4 fF, CB N +2 fF and CF1 P +4 fF, CF1 N -1.5 fF between the
+* plates, with the other side's plates counted negative. 19 fF (P) and 14 fF
+* (N) from the summing nodes to ground.
 
 .subckt natif_int1 inp inn lpp lpn outp outn vicm vdd vss p1 p2 p2e
 X0 a_top_p p2e sump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
@@ -40,6 +43,17 @@ X45 sumn outn sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
 X46 sumn outn sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
 X50 vss vss sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
 X51 cmfb outp sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+C1 a_b_p a_top_p 5f
+C2 a_top_n a_b_n 0.002p $ **FLOATING
+C3 sump outp 7f
+C4 sump outn 3f
+C5 outp sumn 1f
+C6 sump vss 11f
+C7 sump sumn 4f
+C8 vdd sumn 6f
+C9 inp vss 9f
+C10 a_top_p a_b_n 1f
+C11 outp a_top_n 0.5f
 .ends
 
 .subckt natif_array2 bpp bpn outp outn sump sumn vicm por p1 p1b p2 p2b p1e p2e vdd vss
