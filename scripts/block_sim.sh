@@ -48,6 +48,13 @@ for netlist in "$root"/build/netlist/*.spice; do
     sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$netlist"
 done > "$run/cells.spice"
 
+# The integrators above them, as make layout extracts them
+for level in natif_int1 natif_int2; do
+    extracted=$root/build/layout/$level.spice
+    [[ -f $extracted ]] || { echo "block_sim.sh: $extracted is missing, run make layout" >&2; exit 1; }
+    cat "$extracted"
+done >> "$run/cells.spice"
+
 printf "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n" > "$run/.spiceinit"
 cd "$run"
 SPICE_USERINIT_DIR=$run ngspice -b "$deck" > run.log 2>&1 || { tail -20 run.log; exit 1; }

@@ -6,6 +6,7 @@ S {}
 E {}
 T {natif_clkgen.sch - non-overlapping two-phase clock generator} -800 -1000 0 0 0.4 0.4 {}
 T {The NOR feedback is taken at the driver outputs p1 and p2 to hold the non-overlap at the pins.} -800 -940 0 0 0.2 0.2 {}
+T {Supply current at tt 71 uA on the biquad's loads and 142 uA on the cascade's, almost all of it switch-gate charge.} -800 -910 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -800 -860 0 0 {name=p1 lab=clk}
 C {devices/opin.sym} -800 -840 0 0 {name=p2 lab=p1}
 C {devices/opin.sym} -800 -820 0 0 {name=p3 lab=p1b}
@@ -68,148 +69,148 @@ C {devices/lab_pin.sym} 130 -350 0 0 {name=lMNC1g lab=clkb}
 C {devices/lab_pin.sym} 170 -320 0 1 {name=lMNC1s lab=vss}
 C {devices/lab_pin.sym} 170 -350 0 1 {name=lMNC1b lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPD1A L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {delay, four stages of L 0.75 set tnov 1.2 to 2.5 ns} 320 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPD1A L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {delay, four stages of L 0.45 set tnov 1.10 to 2.62 ns, windows at least 45.2 ns} 320 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=lMPD1As lab=vdd}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=lMPD1Ag lab=nor1}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=lMPD1Ad lab=dly1a}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=lMPD1Ab lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=MND1A L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {delay, minimum width} 320 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=MND1A L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay, minimum width, L as MPD1A} 320 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=lMND1Ad lab=dly1a}
 C {devices/lab_pin.sym} 380 -350 0 0 {name=lMND1Ag lab=nor1}
 C {devices/lab_pin.sym} 420 -320 0 1 {name=lMND1As lab=vss}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=lMND1Ab lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MPD1B L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MPD1B L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 620 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=lMPD1Bs lab=vdd}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=lMPD1Bg lab=dly1a}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=lMPD1Bd lab=dly1b}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=lMPD1Bb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -350 0 0 {name=MND1B L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -350 0 0 {name=MND1B L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 620 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 -380 0 1 {name=lMND1Bd lab=dly1b}
 C {devices/lab_pin.sym} 680 -350 0 0 {name=lMND1Bg lab=dly1a}
 C {devices/lab_pin.sym} 720 -320 0 1 {name=lMND1Bs lab=vss}
 C {devices/lab_pin.sym} 720 -350 0 1 {name=lMND1Bb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MPD1C L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MPD1C L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 920 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=lMPD1Cs lab=vdd}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=lMPD1Cg lab=dly1b}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=lMPD1Cd lab=dly1c}
 C {devices/lab_pin.sym} 1020 -500 0 1 {name=lMPD1Cb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -350 0 0 {name=MND1C L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -350 0 0 {name=MND1C L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 920 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMND1Cd lab=dly1c}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMND1Cg lab=dly1b}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMND1Cs lab=vss}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMND1Cb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MPD1D L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MPD1D L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 1220 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -530 0 1 {name=lMPD1Ds lab=vdd}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=lMPD1Dg lab=dly1c}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=lMPD1Dd lab=tap1}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=lMPD1Db lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -350 0 0 {name=MND1D L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -350 0 0 {name=MND1D L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 1220 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMND1Dd lab=tap1}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMND1Dg lab=dly1c}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMND1Ds lab=vss}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMND1Db lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=MPL1A L=0.4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak, delays only the fall of p1, lead 0.38 to 0.85 ns} 1520 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=MPL1A L=0.35 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, delays only the fall of p1, lead 0.38 to 0.86 ns} 1520 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=lMPL1As lab=vdd}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=lMPL1Ag lab=tap1}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=lMPL1Ad lab=lead1a}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=lMPL1Ab lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -350 0 0 {name=MNL1A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {strong, p1 rises with p1e} 1520 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -350 0 0 {name=MNL1A L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {strong, p1 rises 12 to 62 ps after p1e} 1520 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -380 0 1 {name=lMNL1Ad lab=lead1a}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=lMNL1Ag lab=tap1}
 C {devices/lab_pin.sym} 1620 -320 0 1 {name=lMNL1As lab=vss}
 C {devices/lab_pin.sym} 1620 -350 0 1 {name=lMNL1Ab lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MPL1B L=0.15 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives predriver and TG} 1820 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MPL1B L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives predriver, TG and the p1b driver, fanout 5.4} 1820 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -530 0 1 {name=lMPL1Bs lab=vdd}
 C {devices/lab_pin.sym} 1880 -500 0 0 {name=lMPL1Bg lab=lead1a}
 C {devices/lab_pin.sym} 1920 -470 0 1 {name=lMPL1Bd lab=lead1b}
 C {devices/lab_pin.sym} 1920 -500 0 1 {name=lMPL1Bb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -350 0 0 {name=MNL1B L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.5 to 1} 1820 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -350 0 0 {name=MNL1B L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2.7 to 1} 1820 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -380 0 1 {name=lMNL1Bd lab=lead1b}
 C {devices/lab_pin.sym} 1880 -350 0 0 {name=lMNL1Bg lab=lead1a}
 C {devices/lab_pin.sym} 1920 -320 0 1 {name=lMNL1Bs lab=vss}
 C {devices/lab_pin.sym} 1920 -350 0 1 {name=lMNL1Bb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -500 0 0 {name=MPP1 L=0.15 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {predriver, fanout 4} 2120 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -500 0 0 {name=MPP1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {predriver, fanout 3.8} 2120 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -530 0 1 {name=lMPP1s lab=vdd}
 C {devices/lab_pin.sym} 2180 -500 0 0 {name=lMPP1g lab=lead1b}
 C {devices/lab_pin.sym} 2220 -470 0 1 {name=lMPP1d lab=pre1}
 C {devices/lab_pin.sym} 2220 -500 0 1 {name=lMPP1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -350 0 0 {name=MNP1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {predriver, fanout 4} 2120 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -350 0 0 {name=MNP1 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {predriver, fanout 3.8} 2120 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -380 0 1 {name=lMNP1d lab=pre1}
 C {devices/lab_pin.sym} 2180 -350 0 0 {name=lMNP1g lab=lead1b}
 C {devices/lab_pin.sym} 2220 -320 0 1 {name=lMNP1s lab=vss}
 C {devices/lab_pin.sym} 2220 -350 0 1 {name=lMNP1b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -500 0 0 {name=MPO1 L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.3 pF behind 50 ohm, rise 0.31 ns at ss_cold} 2420 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -500 0 0 {name=MPO1 L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {extracted loads behind 50 ohm, rise 0.13 ns biquad, 0.34 ns cascade} 2420 -590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 -530 0 1 {name=lMPO1s lab=vdd}
 C {devices/lab_pin.sym} 2480 -500 0 0 {name=lMPO1g lab=pre1}
 C {devices/lab_pin.sym} 2520 -470 0 1 {name=lMPO1d lab=p1}
 C {devices/lab_pin.sym} 2520 -500 0 1 {name=lMPO1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -350 0 0 {name=MNO1 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fall 0.21 ns at ss_cold} 2420 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -350 0 0 {name=MNO1 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fall 0.12 ns biquad, 0.26 ns cascade} 2420 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 -380 0 1 {name=lMNO1d lab=p1}
 C {devices/lab_pin.sym} 2480 -350 0 0 {name=lMNO1g lab=pre1}
 C {devices/lab_pin.sym} 2520 -320 0 1 {name=lMNO1s lab=vss}
 C {devices/lab_pin.sym} 2520 -350 0 1 {name=lMNO1b lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=MPE1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {early predriver, taps ahead of the lead stages} 1520 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=MPE1 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {early predriver, taps ahead of the lead stages, fanout 6.5} 1520 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -180 0 1 {name=lMPE1s lab=vdd}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=lMPE1g lab=tap1}
 C {devices/lab_pin.sym} 1620 -120 0 1 {name=lMPE1d lab=pre1e}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=lMPE1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {early predriver} 1520 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNE1 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {early predriver, 2.5 to 1} 1520 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=lMNE1d lab=pre1e}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lMNE1g lab=tap1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=lMNE1s lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=lMNE1b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=MPEO1 L=0.15 W=10 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.2 pF behind 50 ohm, rise 0.30 ns at ss_cold} 1820 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=MPEO1 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {extracted loads behind 50 ohm, rise 0.11 ns biquad, 0.17 ns cascade} 1820 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -180 0 1 {name=lMPEO1s lab=vdd}
 C {devices/lab_pin.sym} 1880 -150 0 0 {name=lMPEO1g lab=pre1e}
 C {devices/lab_pin.sym} 1920 -120 0 1 {name=lMPEO1d lab=p1e}
 C {devices/lab_pin.sym} 1920 -150 0 1 {name=lMPEO1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNEO1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fall 0.23 ns at ss_cold} 1820 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNEO1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fall 0.09 ns biquad, 0.15 ns cascade} 1820 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=lMNEO1d lab=p1e}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=lMNEO1g lab=pre1e}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=lMNEO1s lab=vss}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=lMNEO1b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -150 0 0 {name=MPT1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {always on, stands in for the predriver delay} 2120 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -150 0 0 {name=MPT1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {always on, stands in for the predriver delay, passes the rise of tg1} 2120 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -180 0 1 {name=lMPT1s lab=lead1b}
 C {devices/lab_pin.sym} 2180 -150 0 0 {name=lMPT1g lab=vss}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=lMPT1d lab=tg1}
 C {devices/lab_pin.sym} 2220 -150 0 1 {name=lMPT1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MNT1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {p1b to p1 skew under 60 ps} 2120 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MNT1 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {p1b to p1 skew at most 134 ps} 2120 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -30 0 1 {name=lMNT1d lab=tg1}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=lMNT1g lab=vdd}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=lMNT1s lab=lead1b}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=lMNT1b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -150 0 0 {name=MPB1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.4 pF behind 50 ohm, rise 0.36 ns at ss_cold} 2420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -150 0 0 {name=MPB1 L=0.15 W=72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {extracted loads behind 50 ohm, rise 0.16 ns biquad, 0.34 ns cascade} 2420 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 -180 0 1 {name=lMPB1s lab=vdd}
 C {devices/lab_pin.sym} 2480 -150 0 0 {name=lMPB1g lab=tg1}
 C {devices/lab_pin.sym} 2520 -120 0 1 {name=lMPB1d lab=p1b}
 C {devices/lab_pin.sym} 2520 -150 0 1 {name=lMPB1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNB1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fall 0.21 ns at ss_cold} 2420 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNB1 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fall 0.12 ns biquad, 0.25 ns cascade} 2420 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=lMNB1d lab=p1b}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=lMNB1g lab=tg1}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=lMNB1s lab=vss}
@@ -241,170 +242,150 @@ C {devices/lab_pin.sym} 130 550 0 0 {name=lMNC2g lab=clkd}
 C {devices/lab_pin.sym} 170 580 0 1 {name=lMNC2s lab=vss}
 C {devices/lab_pin.sym} 170 550 0 1 {name=lMNC2b lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPD2A L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPD2A L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 320 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMPD2As lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=lMPD2Ag lab=nor2}
 C {devices/lab_pin.sym} 420 430 0 1 {name=lMPD2Ad lab=dly2a}
 C {devices/lab_pin.sym} 420 400 0 1 {name=lMPD2Ab lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MND2A L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MND2A L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 320 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 520 0 1 {name=lMND2Ad lab=dly2a}
 C {devices/lab_pin.sym} 380 550 0 0 {name=lMND2Ag lab=nor2}
 C {devices/lab_pin.sym} 420 580 0 1 {name=lMND2As lab=vss}
 C {devices/lab_pin.sym} 420 550 0 1 {name=lMND2Ab lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MPD2B L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MPD2B L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 620 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 370 0 1 {name=lMPD2Bs lab=vdd}
 C {devices/lab_pin.sym} 680 400 0 0 {name=lMPD2Bg lab=dly2a}
 C {devices/lab_pin.sym} 720 430 0 1 {name=lMPD2Bd lab=dly2b}
 C {devices/lab_pin.sym} 720 400 0 1 {name=lMPD2Bb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=MND2B L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=MND2B L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 620 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 520 0 1 {name=lMND2Bd lab=dly2b}
 C {devices/lab_pin.sym} 680 550 0 0 {name=lMND2Bg lab=dly2a}
 C {devices/lab_pin.sym} 720 580 0 1 {name=lMND2Bs lab=vss}
 C {devices/lab_pin.sym} 720 550 0 1 {name=lMND2Bb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPD2C L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPD2C L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 920 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=lMPD2Cs lab=vdd}
 C {devices/lab_pin.sym} 980 400 0 0 {name=lMPD2Cg lab=dly2b}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=lMPD2Cd lab=dly2c}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=lMPD2Cb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MND2C L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MND2C L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 920 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=lMND2Cd lab=dly2c}
 C {devices/lab_pin.sym} 980 550 0 0 {name=lMND2Cg lab=dly2b}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=lMND2Cs lab=vss}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=lMND2Cb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPD2D L=0.75 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPD2D L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPD1A} 1220 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 370 0 1 {name=lMPD2Ds lab=vdd}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=lMPD2Dg lab=dly2c}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=lMPD2Dd lab=tap2}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=lMPD2Db lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 550 0 0 {name=MND2D L=0.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 550 0 0 {name=MND2D L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MND1A} 1220 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1320 520 0 1 {name=lMND2Dd lab=tap2}
 C {devices/lab_pin.sym} 1280 550 0 0 {name=lMND2Dg lab=dly2c}
 C {devices/lab_pin.sym} 1320 580 0 1 {name=lMND2Ds lab=vss}
 C {devices/lab_pin.sym} 1320 550 0 1 {name=lMND2Db lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPL2A L=0.4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPL2A L=0.35 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPL1A} 1520 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=lMPL2As lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=lMPL2Ag lab=tap2}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=lMPL2Ad lab=lead2a}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=lMPL2Ab lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 550 0 0 {name=MNL2A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 550 0 0 {name=MNL2A L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNL1A} 1520 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 520 0 1 {name=lMNL2Ad lab=lead2a}
 C {devices/lab_pin.sym} 1580 550 0 0 {name=lMNL2Ag lab=tap2}
 C {devices/lab_pin.sym} 1620 580 0 1 {name=lMNL2As lab=vss}
 C {devices/lab_pin.sym} 1620 550 0 1 {name=lMNL2Ab lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MPL2B L=0.15 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MPL2B L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPL1B} 1820 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=lMPL2Bs lab=vdd}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=lMPL2Bg lab=lead2a}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=lMPL2Bd lab=lead2b}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=lMPL2Bb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 550 0 0 {name=MNL2B L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 550 0 0 {name=MNL2B L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNL1B} 1820 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 520 0 1 {name=lMNL2Bd lab=lead2b}
 C {devices/lab_pin.sym} 1880 550 0 0 {name=lMNL2Bg lab=lead2a}
 C {devices/lab_pin.sym} 1920 580 0 1 {name=lMNL2Bs lab=vss}
 C {devices/lab_pin.sym} 1920 550 0 1 {name=lMNL2Bb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MPP2 L=0.15 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MPP2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPP1} 2120 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 370 0 1 {name=lMPP2s lab=vdd}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=lMPP2g lab=lead2b}
 C {devices/lab_pin.sym} 2220 430 0 1 {name=lMPP2d lab=pre2}
 C {devices/lab_pin.sym} 2220 400 0 1 {name=lMPP2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 550 0 0 {name=MNP2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 550 0 0 {name=MNP2 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNP1} 2120 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 520 0 1 {name=lMNP2d lab=pre2}
 C {devices/lab_pin.sym} 2180 550 0 0 {name=lMNP2g lab=lead2b}
 C {devices/lab_pin.sym} 2220 580 0 1 {name=lMNP2s lab=vss}
 C {devices/lab_pin.sym} 2220 550 0 1 {name=lMNP2b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MPO2 L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MPO2 L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPO1} 2420 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 370 0 1 {name=lMPO2s lab=vdd}
 C {devices/lab_pin.sym} 2480 400 0 0 {name=lMPO2g lab=pre2}
 C {devices/lab_pin.sym} 2520 430 0 1 {name=lMPO2d lab=p2}
 C {devices/lab_pin.sym} 2520 400 0 1 {name=lMPO2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 550 0 0 {name=MNO2 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 550 0 0 {name=MNO2 L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNO1} 2420 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 520 0 1 {name=lMNO2d lab=p2}
 C {devices/lab_pin.sym} 2480 550 0 0 {name=lMNO2g lab=pre2}
 C {devices/lab_pin.sym} 2520 580 0 1 {name=lMNO2s lab=vss}
 C {devices/lab_pin.sym} 2520 550 0 1 {name=lMNO2b lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 750 0 0 {name=MPE2 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 750 0 0 {name=MPE2 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPE1} 1520 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 720 0 1 {name=lMPE2s lab=vdd}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=lMPE2g lab=tap2}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=lMPE2d lab=pre2e}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=lMPE2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MNE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MNE2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNE1} 1520 950 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=lMNE2d lab=pre2e}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=lMNE2g lab=tap2}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=lMNE2s lab=vss}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=lMNE2b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 750 0 0 {name=MPEO2 L=0.15 W=10 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 750 0 0 {name=MPEO2 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPEO1} 1820 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 720 0 1 {name=lMPEO2s lab=vdd}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=lMPEO2g lab=pre2e}
 C {devices/lab_pin.sym} 1920 780 0 1 {name=lMPEO2d lab=p2e}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=lMPEO2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=MNEO2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=MNEO2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNEO1} 1820 950 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 870 0 1 {name=lMNEO2d lab=p2e}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=lMNEO2g lab=pre2e}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=lMNEO2s lab=vss}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=lMNEO2b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 750 0 0 {name=MPT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 750 0 0 {name=MPT2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPT1} 2120 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 720 0 1 {name=lMPT2s lab=lead2b}
 C {devices/lab_pin.sym} 2180 750 0 0 {name=lMPT2g lab=vss}
 C {devices/lab_pin.sym} 2220 780 0 1 {name=lMPT2d lab=tg2}
 C {devices/lab_pin.sym} 2220 750 0 1 {name=lMPT2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 900 0 0 {name=MNT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 900 0 0 {name=MNT2 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNT1} 2120 950 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 870 0 1 {name=lMNT2d lab=tg2}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=lMNT2g lab=vdd}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=lMNT2s lab=lead2b}
 C {devices/lab_pin.sym} 2220 900 0 1 {name=lMNT2b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 750 0 0 {name=MPB2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 750 0 0 {name=MPB2 L=0.15 W=72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MPB1} 2420 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 720 0 1 {name=lMPB2s lab=vdd}
 C {devices/lab_pin.sym} 2480 750 0 0 {name=lMPB2g lab=tg2}
 C {devices/lab_pin.sym} 2520 780 0 1 {name=lMPB2d lab=p2b}
 C {devices/lab_pin.sym} 2520 750 0 1 {name=lMPB2b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=MNB2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=MNB2 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MNB1} 2420 950 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=lMNB2d lab=p2b}
 C {devices/lab_pin.sym} 2480 900 0 0 {name=lMNB2g lab=tg2}
 C {devices/lab_pin.sym} 2520 930 0 1 {name=lMNB2s lab=vss}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=lMNB2b lab=vss}
 
-T {==== wire-load estimates ====} 2820 -700 0 0 0.3 0.3 {}
-T {20 fF each, outputs run to both integrators and the bias counter} 2820 -650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 -500 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 -530 0 1 {name=lCW1p lab=p1}
-C {devices/lab_pin.sym} 2900 -470 0 1 {name=lCW1m lab=vss}
-C {devices/capa.sym} 2900 -150 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 -180 0 1 {name=lCW2p lab=p1b}
-C {devices/lab_pin.sym} 2900 -120 0 1 {name=lCW2m lab=vss}
-C {devices/capa.sym} 3100 -150 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3100 -180 0 1 {name=lCW3p lab=p1e}
-C {devices/lab_pin.sym} 3100 -120 0 1 {name=lCW3m lab=vss}
-C {devices/capa.sym} 2900 400 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 370 0 1 {name=lCW4p lab=p2}
-C {devices/lab_pin.sym} 2900 430 0 1 {name=lCW4m lab=vss}
-C {devices/capa.sym} 2900 750 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 720 0 1 {name=lCW5p lab=p2b}
-C {devices/lab_pin.sym} 2900 780 0 1 {name=lCW5m lab=vss}
-C {devices/capa.sym} 3100 750 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3100 720 0 1 {name=lCW6p lab=p2e}
-C {devices/lab_pin.sym} 3100 780 0 1 {name=lCW6m lab=vss}
