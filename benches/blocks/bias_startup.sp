@@ -9,6 +9,10 @@
 .param tper  = {1/fclk}
 .param tramp = 100n
 .param tclk  = 0
+
+* The second biquad load of the cascade hangs on 1 Tohm links until used
+.param cascade = 0
+.param linkb = {cascade > 0 ? 1e-3 : 1e12}
 .csparam tper  = {tper}
 .csparam tramp = {tramp}
 .csparam vmid  = {vdd/2}
@@ -41,14 +45,47 @@ cp2e p2e 0 0.2p
 * ==============================================================================
 xbias iref p1 vbp vbpc vbnc vbn vbref vicm vocm por vddb vss natif_bias
 
-* Gates of two OTAs and two CMFBs at 5.6 fF/um2 of channel (two thirds of Cox).
-* vbref carries both cmfb nodes, which the reset ties to it while por is high.
-cvbn   vbn   0 3.3p
-cvbp   vbp   0 6.5p
-cvbnc  vbnc  0 3.3p
-cvbpc  vbpc  0 1.7p
-cvbref vbref 0 1.3p
-cpor   por   0 0.3p
+* One biquad's load: both OTAs and CMFBs, the arrays' top-plate and reset
+* switches on vicm with the top plates and CF, and por's wiring
+.subckt biquad_load vicm vocm por vbp vbpc vbnc vbn vbref p1 p1b p2 p2b p1e p2e vdd vss
++ link=1e12
+rvicm  vicm  lvicm  {link}
+rvocm  vocm  lvocm  {link}
+rpor   por   lpor   {link}
+rvbp   vbp   lvbp   {link}
+rvbpc  vbpc  lvbpc  {link}
+rvbnc  vbnc  lvbnc  {link}
+rvbn   vbn   lvbn   {link}
+rvbref vbref lvbref {link}
+rp1    p1    lp1    {link}
+rp1b   p1b   lp1b   {link}
+rp2    p2    lp2    {link}
+rp2b   p2b   lp2b   {link}
+rp1e   p1e   lp1e   {link}
+rp2e   p2e   lp2e   {link}
+rvdd   vdd   lvdd   {link}
+
+* OTAs with both inputs on the summing node, outputs on the next stage's load
+xota1  sum sum out1p out1n cmfb1 lvbp lvbpc lvbnc lvbn lvdd vss natif_ota
+xcmfb1 out1p out1n cmfb1 lvocm lvbref lpor lp1 lp1b lp2 lp2b lvdd vss natif_cmfb
+xota2  sum sum out2p out2n cmfb2 lvbp lvbpc lvbnc lvbn lvdd vss natif_ota
+xcmfb2 out2p out2n cmfb2 lvocm lvbref lpor lp1 lp1b lp2 lp2b lvdd vss natif_cmfb
+cout1p out1p vss 3p
+cout1n out1n vss 3p
+cout2p out2p vss 3p
+cout2n out2n vss 3p
+
+* Top plates of CIN, CD, CB and CA, both sides, and CF1 and CF2 on the summing node
+ctop  top vss 3.6p
+csum  sum vss 8.6p
+xtop  top lp1e lvicm vss sky130_fd_pr__nfet_01v8_lvt W=28 L=0.15 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01 nrs=0.01
+xsum  top lp2e sum   vss sky130_fd_pr__nfet_01v8_lvt W=28 L=0.15 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01 nrs=0.01
+xrst  sum lpor lvicm vss sky130_fd_pr__nfet_01v8_lvt W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  nrd=0.07 nrs=0.07
+cpor  lpor vss 0.3p
+.ends biquad_load
+
+xloada vicm vocm por vbp vbpc vbnc vbn vbref p1 p1b p2 p2b p1e p2e vdd vss biquad_load link=1e-3
+xloadb vicm vocm por vbp vbpc vbnc vbn vbref p1 p1b p2 p2b p1e p2e vdd vss biquad_load link={linkb}
 
 * One OTA sink, source and input finger at the OTA's densities. They report
 * the drain voltages that the bias sets in the cells it feeds.
@@ -89,6 +126,7 @@ meas tran vsource avg v(pd)    from=$&tend to=$&tstop
 meas tran isource avg i(vsrc)  from=$&tend to=$&tstop
 meas tran vtail   avg v(tl)    from=$&tend to=$&tstop
 meas tran vddend  avg v(vdd)   from=$&tend to=$&tstop
+set vcorner = $&vddend
 meas tran vxg     avg v(xbias.xg) from=$&tend to=$&tstop
 meas tran vxr     avg v(xbias.xr) from=$&tend to=$&tstop
 meas tran iref_peak_v max v(iref)
@@ -145,6 +183,69 @@ tran 0.5n 3u uic
 meas tran vocm_high_v avg v(vocm) from=2.9u to=3u
 let vocm_supply_mv = 1000*(vocm_high_v - $vocm_low)
 echo vocm_supply_mv = $&vocm_supply_mv
+
+* ==============================================================================
+* Cascade load
+* ==============================================================================
+* Clock held off for 1 us, so that vicm and vocm are read under the reset
+* current, then running for 3 us. The biquad's load runs the same way first.
+* Vectors belong to the plot of their run, so times are set after each run.
+alterparam vdd = $vcorner
+alterparam tclk = 1u
+foreach cascade 0 1
+  alterparam cascade = $cascade
+  reset
+  tran 0.5n 4.1u uic
+  set load = biquad
+  if $cascade = 1
+    set load = cascade
+  end
+  let tstart  = tramp + 1u
+  let tstop   = tstart + 3u
+  let tend    = tstop - tper
+  let tripple = tstop - 5*tper
+  let treset  = tstart - 100n
+  meas tran vicm_end  avg v(vicm)  from=$&tend to=$&tstop
+  meas tran vocm_end  avg v(vocm)  from=$&tend to=$&tstop
+  meas tran vicm_held avg v(vicm)  from=$&treset to=$&tstart
+  meas tran vocm_held avg v(vocm)  from=$&treset to=$&tstart
+  meas tran vicm_top  max v(vicm)  from=$&tripple to=$&tstop
+  meas tran vicm_bot  min v(vicm)  from=$&tripple to=$&tstop
+  meas tran vocm_top  max v(vocm)  from=$&tripple to=$&tstop
+  meas tran vocm_bot  min v(vocm)  from=$&tripple to=$&tstop
+  meas tran ivmb_end  avg i(vmb)   from=$&tend to=$&tstop
+  meas tran ivdd_end  avg i(vdd)   from=$&tend to=$&tstop
+  meas tran tgood_l   when v(xbias.good)=$&vmid rise=1
+  meas tran tpor_l    when v(por)=$&vmid fall=1
+  let tafter = tpor_l + tper
+  meas tran vicm_after avg v(vicm) from=$&tpor_l to=$&tafter
+  meas tran vocm_after avg v(vocm) from=$&tpor_l to=$&tafter
+  let vicm_v_l          = vicm_end
+  let vocm_v_l          = vocm_end
+  let vicm_reset_v_l    = vicm_held
+  let vocm_reset_v_l    = vocm_held
+  let vicm_ripple_mv_l  = 1000*(vicm_top - vicm_bot)
+  let vocm_ripple_mv_l  = 1000*(vocm_top - vocm_bot)
+  let vicm_release_mv_l = 1000*(vicm_after - vicm_end)
+  let vocm_release_mv_l = 1000*(vocm_after - vocm_end)
+  let ibias_ua_l        = ivmb_end*1e6
+  let supply_ma_l       = -ivdd_end*1e3
+  let good_ns_l         = tgood_l*1e9
+  let por_release_ns_l  = (tpor_l - tstart)*1e9
+  echo {$load}_vicm_v = $&vicm_v_l
+  echo {$load}_vocm_v = $&vocm_v_l
+  echo {$load}_vicm_reset_v = $&vicm_reset_v_l
+  echo {$load}_vocm_reset_v = $&vocm_reset_v_l
+  echo {$load}_vicm_ripple_mv = $&vicm_ripple_mv_l
+  echo {$load}_vocm_ripple_mv = $&vocm_ripple_mv_l
+  echo {$load}_vicm_release_mv = $&vicm_release_mv_l
+  echo {$load}_vocm_release_mv = $&vocm_release_mv_l
+  echo {$load}_ibias_ua = $&ibias_ua_l
+  echo {$load}_supply_ma = $&supply_ma_l
+  echo {$load}_good_ns = $&good_ns_l
+  echo {$load}_por_release_ns = $&por_release_ns_l
+end
+quit
 .endc
 
 .end
