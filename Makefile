@@ -10,8 +10,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1 natif_array2 natif_int2
-EXTRACTED := natif_int1 natif_int1_open
+DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1 natif_array2 natif_int2 natif_clkgen natif_bias \
+            natif_filter natif_int1_open natif_filter_open
+EXTRACTED := natif_int1 natif_int1_open natif_int2 natif_filter natif_filter_open
 
 BENCH    ?= pulse
 CORNER   ?= tt
@@ -58,31 +59,32 @@ build/layout/natif_array1.mag: layout/natif_array1_grid.tcl
 build/layout/natif_int1.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array1.mag
 build/layout/natif_array2.mag: layout/natif_array2_grid.tcl
 build/layout/natif_int2.mag: build/layout/natif_ota.mag build/layout/natif_cmfb.mag build/layout/natif_array2.mag
+build/layout/natif_filter.mag: build/layout/natif_int1.mag build/layout/natif_int2.mag build/layout/natif_clkgen.mag \
+                               build/layout/natif_bias.mag
 
-# Flat names keep the instance with an underscore, as in the benches' probes.
+# Flat names keep each instance with an underscore, as in the benches' probes.
 # Magic writes the wiring capacitors in a new order on every run, so they are
 # sorted, to give every run the same ngspice matrix.
 build/layout/natif_int1_open.mag: build/layout/natif_int1.mag
 	@test -f $@ || { echo "$@: the integrator's script wrote no open view"; exit 1; }
 
-build/layout/extract.log: layout/extract.tcl build/layout/natif_int1.mag build/layout/natif_int1_open.mag | tool-magic
+build/layout/natif_filter_open.mag: build/layout/natif_filter.mag
+	@test -f $@ || { echo "$@: the macro's script wrote no open view"; exit 1; }
+
+build/layout/extract.log: layout/extract.tcl $(DRAWN:%=build/layout/%.mag) | tool-magic
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > extract.log.new 2>&1 < /dev/null
 	@! grep -n -i -E '^error|invalid command|can.t read' $@.new || exit 1
 	mv $@.new $@
 
-build/layout/natif_int1.spice: build/layout/extract.log
-	@grep -q -i '^\.subckt natif_int1_flat ' $(@D)/natif_int1_flat.raw.spice || { echo "$@: no subcircuit natif_int1_flat"; exit 1; }
-	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' -e 's/natif_int1_flat/natif_int1/' $(@D)/natif_int1_flat.raw.spice > $@.unsorted
-	$(PYTHON) scripts/sort_parasitics.py $@.unsorted $@
-
-build/layout/natif_int1_open.spice: build/layout/extract.log
-	@grep -q -i '^\.subckt natif_int1_open ' $(@D)/natif_int1_open.raw.spice || { echo "$@: no subcircuit natif_int1_open"; exit 1; }
-	sed -E -e 's#\<(xarray|xota|xcmfb)[./]#\1_#g' $(@D)/natif_int1_open.raw.spice > $@.unsorted
+build/layout/%.spice: build/layout/extract.log
+	@raw=$(@D)/$*_flat.raw.spice; test -f $$raw || raw=$(@D)/$*.raw.spice; \
+	grep -q -i '^\.subckt $*\(_flat\)\? ' $$raw || { echo "$@: no subcircuit $* in $$raw"; exit 1; }; \
+	sed -E -e ':a' -e 's#(\<x[a-z0-9_]*)[./]#\1_#' -e 'ta' -e 's/^(\.subckt|\.ends) $*_flat/\1 $*/' $$raw > $@.unsorted
 	$(PYTHON) scripts/sort_parasitics.py $@.unsorted $@
 
 # KLayout's Python module draws the committed picture of the layout
-layout-png: build/layout/natif_int1.mag
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_int1.gds doc/natif_int1_layout.png 1000
+layout-png: build/layout/natif_filter.mag
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_filter.gds doc/natif_filter_layout.png 1000
 
 # Magic exits 0 after a Tcl error, so the log is searched too.
 build/layout/%.mag: layout/%.tcl layout/draw.tcl | tool-magic
@@ -114,7 +116,7 @@ CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_cold_rchigh
 comma := ,
 space := $(subst ,, )
 
-blocks: netlist | tool-ngspice
+blocks: netlist layout | tool-ngspice
 	@for deck in $(BLOCK_DECKS); do for corner in $(BLOCK_CORNERS); do \
 	    echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || exit 1; done; done
 

@@ -1,11 +1,11 @@
 * ==============================================================================
 * network.spice                  Filter opened at each OTA for .ac and .noise
 * ==============================================================================
-* The filter with its integrators written out, so that the loop of each OTA can
-* be opened by Tian's double injection: a series voltage source and a shunt
-* current source at each OTA input (vinj*, iinj*) and each cmfb input (vcminj*,
-* icminj*). Every injection is AC 0 until a bench sets one. With the clock held, the summing nodes, the
-* outputs and cmfb have no DC path, so inductors hold them at the voltages of
+* The open view of the drawn macro, so that the loop of each OTA can be opened
+* by Tian's double injection: a series voltage source and a shunt current
+* source at each OTA input (vinj*, iinj*) and each cmfb input (vcminj*,
+* icminj*). Every injection is AC 0 until a bench sets one. With the clock
+* held, the summing nodes, the outputs and cmfb have no DC path, so inductors hold them at the voltages of
 * bench sources (vhold*), which a short transient sets. They are 10 H in that
 * transient, since 1 GH against a femtosecond step stalls the first step, and
 * the benches raise them to 1 GH before the operating point.
@@ -25,12 +25,11 @@ rinp   srcp inp 1k
 rinn   srcn inn 1k
 vpor   por 0 0
 
-xclock clk p1 p1b p2 p2b p1e p2e vdd 0 natif_clkgen
-xbias  iref p1 vbp vbpc vbnc vbn vbref vicm vocm por_unused vdd 0 natif_bias
+* The drawn macro, with its OTA loops cut at each OTA and its reset held low
+xdut    inp inn x1p x1n clk iref vdd 0 x2p x2n
++       s1p s1n c1 a1p a1n c1o s2p s2n c2 a2p a2n c2o por por_unused natif_filter_open
 
-* First integrator, drawn, with its loops cut at the OTA
-xint1   inp inn x2p x2n x1p x1n vicm vocm por vbp vbpc vbnc vbn vbref p1 p1b p2 p2b p1e p2e vdd 0
-+       s1p s1n c1 a1p a1n c1o natif_int1_open
+* Breaks at the first OTA
 vinj1p  a1p s1p dc 0 ac 0
 vinj1n  a1n s1n dc 0 ac 0 180
 iinj1p  0 a1p dc 0 ac 0
@@ -38,16 +37,13 @@ iinj1n  0 a1n dc 0 ac 0 180
 vcminj1 c1o c1 dc 0 ac 0
 icminj1 0 c1o dc 0 ac 0
 
-* Second integrator
-xarray2 x1p x1n x2p x2n s2p s2n vicm por p1 p1b p2 p2b p1e p2e vdd 0 natif_array2
+* Breaks at the second OTA
 vinj2p  a2p s2p dc 0 ac 0
 vinj2n  a2n s2n dc 0 ac 0 180
 iinj2p  0 a2p dc 0 ac 0
 iinj2n  0 a2n dc 0 ac 0 180
-xota2   a2n a2p x2p x2n c2o vbp vbpc vbnc vbn vdd 0 natif_ota
 vcminj2 c2o c2 dc 0 ac 0
 icminj2 0 c2o dc 0 ac 0
-xcmfb2  x2p x2n c2 vocm vbref por p1 p1b p2 p2b vdd 0 natif_cmfb
 
 * Output load
 cloadp x1p 0 1p

@@ -32,13 +32,13 @@ xdut  inp inn outp outn clk iref vdd 0 natif_filter
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* xint1 is the extracted integrator, whose inner nets are flattened
-* (xota/tail becomes xota_tail); xint2 keeps the schematic's hierarchy.
+* The macro is extracted flat, so its inner nets join their instance names
+* with underscores (xint1/xota/tail becomes xint1_xota_tail).
 * KLU solves the transient a fifth faster than Sparse
 .options method=gear klu
 .save v(vdd) v(outp) v(outn) v(xdut.lpp) v(xdut.lpn) v(xdut.p1) v(xdut.por) v(xdut.vicm)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ v(xdut.xint1.xota_tail) v(xdut.xint2.xota.tail)
++ v(xdut.xint1_sump) v(xdut.xint1_sumn) v(xdut.xint2_sump) v(xdut.xint2_sumn)
++ v(xdut.xint1_xota_tail) v(xdut.xint2_xota_tail)
 
 .control
 set wr_singlescale
@@ -91,10 +91,10 @@ foreach run $runs
   let cm2 = (v(xdut.lpp) + v(xdut.lpn)) / 2
   let por = v(xdut.por)
   wrdata $case/startup.txt p1 cm1 cm2 por
-  let sum1  = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2 - v(xdut.vicm)
-  let sum2  = (v(xdut.xint2.sump) + v(xdut.xint2.sumn)) / 2 - v(xdut.vicm)
-  let tail1 = v(vdd) - v(xdut.xint1.xota_tail)
-  let tail2 = v(vdd) - v(xdut.xint2.xota.tail)
+  let sum1  = (v(xdut.xint1_sump) + v(xdut.xint1_sumn)) / 2 - v(xdut.vicm)
+  let sum2  = (v(xdut.xint2_sump) + v(xdut.xint2_sumn)) / 2 - v(xdut.vicm)
+  let tail1 = v(vdd) - v(xdut.xint1_xota_tail)
+  let tail2 = v(vdd) - v(xdut.xint2_xota_tail)
   let tstop = time[length(time) - 1]
   * por can release while a slow ramp is still low, so it is read against
   * half the supply of the moment. It can also rise and fall again during

@@ -83,7 +83,7 @@ foreach phase 1 2
   end
   let op_worst_na = worst * 1e9
   echo "phase$phase"
-  print op_worst_na v(s1p) v(x1p) v(c1) v(s2p) v(x2p) v(c2) v(vicm) v(vocm) v(p1) v(p2)
+  print op_worst_na v(s1p) v(x1p) v(c1) v(s2p) v(x2p) v(c2) v(xdut.vicm) v(xdut.vocm) v(xdut.p1) v(xdut.p2)
   if worst > 100n
     echo "Error: a holding inductor carries $&op_worst_na nA in phase $phase"
   end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# extract.tcl                    Simulation netlists of the drawn integrator
+# extract.tcl                    Simulation netlists of the drawn cells
 # ==============================================================================
 
 # The kit's generators draw each finger as its own device. Parallel fingers are
@@ -21,11 +21,14 @@ proc write_netlist {cell} {
 
 # A flat copy is extracted, since the hierarchical extraction leaves out part
 # of the wiring's capacitance to the substrate (sump 83 fF against 120 fF).
-# The open view is flat already.
-load natif_int1
-select top cell
-expand
-flatten natif_int1_flat
-write_netlist natif_int1_flat
+# The open views are flat already.
+foreach cell {natif_int1 natif_int2 natif_filter} {
+    load $cell
+    select top cell
+    expand
+    flatten ${cell}_flat
+    write_netlist ${cell}_flat
+}
 write_netlist natif_int1_open
+write_netlist natif_filter_open
 quit -noprompt

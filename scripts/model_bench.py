@@ -20,7 +20,7 @@ import waveform
 from waveform import MeasurementError
 
 ROOT      = Path(__file__).resolve().parent.parent
-LIMIT_S   = {"block": 300, "pulse": 1800, "loop": 900}
+LIMIT_S   = {"block": 900, "pulse": 1800, "loop": 900}
 GAIN_GAP_DB = 1.0
 FIGURE    = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 FAILURES  = re.compile(r"timestep too small|^error|simulation\(s\) aborted|no such vector|is not available|"

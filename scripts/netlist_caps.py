@@ -196,6 +196,10 @@ def capacitors(paths):
     directions.
     """
     cells = subcircuits(paths)
+    # the macro is the filter under test wherever a netlist holds it, and the
+    # integrators beside it are there as the loads of block decks
+    if "natif_filter" in cells:
+        cells = {"natif_filter": cells["natif_filter"]}
     total = {(role, side): 0.0 for role in ROLES for side in "PN"}
     count = {(role, side): 0 for role in ROLES for side in "PN"}
     plates = {(role, side): 0.0 for role in ROLES for side in "PN"}

@@ -234,7 +234,7 @@ def measure():
     parser.add_argument("--pulse-log", type=Path, default=ROOT / "build" / "sweep.log")
     parser.add_argument("--thd", type=Path, default=ROOT / "build/thd/spec/thd/tt/thd.txt")
     parser.add_argument("--thd-log", type=Path, default=ROOT / "build" / "thd.log")
-    parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "natif_int1_layout.png")
+    parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "natif_filter_layout.png")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     if not arguments.out.is_dir():

@@ -56,6 +56,13 @@ def test_both_integrators_of_the_flat_macro():
     assert ground["CF1", "P"] == ground["CF2", "N"] == 0.0
 
 
+def test_macro_read_alone_beside_its_integrators(tmp_path):
+    both = tmp_path / "cells.spice"
+    both.write_text(CASE.read_text() + (CASES / "macro_caps.spice").read_text())
+    _, count, _, _ = netlist_caps.capacitors([both])
+    assert count["CF1", "P"] == 3 and count["CA", "N"] == 2
+
+
 def test_garbled_wiring_fails(tmp_path):
     broken = tmp_path / "cells.spice"
     broken.write_text(CASE.read_text().replace("C3 sump outp 7f", "C3 sump outp 7..f"))

@@ -188,10 +188,9 @@ alter @vcms2[dc] = $vc2
 alter @vcms3[dc] = $vc3
 alter @vcms4[dc] = $vc4
 
-* Operating point
+* Operating point. The model bench runs this deck on extracted cells, whose
+* devices are renumbered, so no device is probed by name.
 op
-let gm = @m.xota1.xm1.msky130_fd_pr__pfet_01v8[gm]*1e3
-echo "gm_ms = $&gm"
 foreach k 1 2 3 4
   set tag = $tags[$k]
   foreach l lsp lsn lop lon lcm
@@ -209,6 +208,8 @@ foreach k 1 2 3 4
 end
 let tmp = -i(vddota)*1e6
 echo "idd_ota_ua = $&tmp"
+let tmp = v(vocm)
+echo "vocm_v = $&tmp"
 
 * Inductor check
 let imax = 0
