@@ -11,8 +11,8 @@ CELLS    := natif_ota natif_cmfb natif_array1 natif_array2 natif_clkgen natif_bi
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := natif_ota natif_cmfb natif_array1 natif_int1 natif_array2 natif_int2 natif_clkgen natif_bias \
-            natif_filter natif_int1_open natif_filter_open
-EXTRACTED := natif_int1 natif_int1_open natif_int2 natif_filter natif_filter_open
+            natif_filter natif_filter_open
+EXTRACTED := natif_int1 natif_int2 natif_filter natif_filter_open
 
 BENCH    ?= pulse
 CORNER   ?= tt
@@ -65,9 +65,6 @@ build/layout/natif_filter.mag: build/layout/natif_int1.mag build/layout/natif_in
 # Flat names keep each instance with an underscore, as in the benches' probes.
 # Magic writes the wiring capacitors in a new order on every run, so they are
 # sorted, to give every run the same ngspice matrix.
-build/layout/natif_int1_open.mag: build/layout/natif_int1.mag
-	@test -f $@ || { echo "$@: the integrator's script wrote no open view"; exit 1; }
-
 build/layout/natif_filter_open.mag: build/layout/natif_filter.mag
 	@test -f $@ || { echo "$@: the macro's script wrote no open view"; exit 1; }
 

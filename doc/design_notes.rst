@@ -661,6 +661,85 @@ built over an old one was not, and the first run of the layout fault
 reported shorts that the fault does not make. Every block script now starts
 from ``start_cell`` in ``layout/draw.tcl``, which clears the cell.
 
+6.4 Second integrator on the first's frame
+------------------------------------------
+
+natif_array2 and natif_int2 are drawn by the same procedures as the first
+integrator, which moved from ``natif_array1.tcl`` and ``natif_int1.tcl``
+into ``layout/draw.tcl``. The first integrator's layout came out the same,
+and its extraction byte for byte. Faults met on the way:
+
+* With MTOPSUM at W = 4 um and nf = 1 centred at 2 + W/2, the via2 pad on
+  the topp track sat 0.125 um from the top-plate strap (met2.2, 10 Magic
+  and 4 KLayout errors). The top-plate switches are now centred at 4.5 um
+  whatever their width.
+* The layout fault patched ``natif_array1.tcl`` at lines that moved into
+  ``draw.tcl``, so it no longer applied. It now patches ``draw.tcl``.
+
+6.5 Clock generator drivers for the extracted load
+--------------------------------------------------
+
+* With the first sizes and the extracted first integrator as load, the
+  clock block deck gave 0.49 ns edges and a lead of 1.00 to 1.02 ns at
+  ss_hot (``benches/blocks/clkgen_timing.sp``, schematic clock generator).
+  The 0.3 to 0.4 pF lumped loads of the old deck were below the extracted
+  gate and wiring load. Drivers and predrivers were scaled by about 4.5
+  times for the cascade's load of about 2.5 times the biquad's.
+* The larger drivers loaded the lead stage, and the lead reached 0.97 to
+  0.99 ns at ss_cold with the cascade's load. MPL1A was strengthened to
+  1.9 um at L = 0.35 um.
+* With the delay chain at L = 0.75 um the cascade's load left a window of
+  44.76 ns at ss_cold, under the 44.8 ns budget, so the chain was shortened.
+* The first drawn cell (delay devices at L = 0.65 um) passed on its
+  schematic, but extracted it gave a non-overlap of 3.46 ns and windows of
+  44.49 and 44.29 ns (``clkgen_cascade.sp``, ss_hot). The wiring on the
+  minimum-size delay nodes (3.8 fF each) slowed the chain by about 40%. The
+  chain is now L = 0.45 um, centred on the extracted cell, so the
+  non-overlap of the schematic clock generator alone reads 0.76 ns at
+  ff_cold. Every bench simulates the extracted cell, where it reads 1.10 ns
+  or more.
+
+6.6 Bias drawn for the cascade
+------------------------------
+
+* With the cascade's four CMFB output resets on vocm, vocm rose to 0.681 V
+  at tt and 0.743 V at ss_cold during the reset, because the follower's
+  2 um shunt MS ran out of drive (``benches/blocks/bias_startup.sp``,
+  schematic). MS is now 4 um, which holds vocm within 2 mV of the biquad's
+  figure.
+* Each res_high_po resistor split into series segments added about 0.98 um
+  of equivalent length for each extra segment head, and the extracted vocm
+  came out 30 to 42 mV high at every corner. The schematic shows the
+  segments, with their lengths shortened to keep each total, and the
+  extracted vocm now lies within 3 mV of the schematic's.
+* With p1's pin next to vocm's, p1 ran the length of the routing channel
+  beside vocm and the follower's gate bus (22 and 18 fF), and the extracted
+  vocm rippled by 22 mV. p1 now leaves on metal3 next to its own gates.
+* MIM bottom plates merged into the vss plane failed capm.2b and capm.11.
+  Each unit sits in a hole of the plane and reaches it through its own
+  metal4 strip and via3.
+* ``magic::gencell`` placed resistors and capacitors away from the box
+  given. Every device is generated once and placed centred with getcell.
+* Ring vias covering 90% of the sides of the 0.5 um devices gave mcon and
+  metal1 errors at the corners; 50% is clean. Source ties that joined the
+  dummies' metal1 into sheets wider than 3 um came too close to a gate
+  contact, and stop 0.3 um below the stripe top.
+* The first cascade case of the start-up deck hung the whole integrators on
+  1 Tohm links, and a 3 us run took over 10 minutes. The load is now the
+  OTA and CMFB pairs with a switched model of the arrays' vicm switches.
+
+6.7 Macro assembly
+------------------
+
+* The first floorplan took the bias as 37 um tall from its rail labels, but
+  the cell is 67 um tall, and it overlapped the integrators' bus (2733
+  met3.2 errors in Magic). The blocks are now placed from their bounding
+  boxes and their rails found from their labels.
+* In the open view the ports lpp and lpn were placed where the macro
+  already had inner-net labels of the same names, and ``port make`` took
+  the old labels, so the extracted open view had no lpp or lpn port. The
+  ports now sit 20 um away.
+
 7. Model
 ========
 
@@ -888,3 +967,32 @@ removed. Every target runs from the project root.
 
 matplotlib was not installed. The Python packages are now listed in
 ``requirements.txt``, which CI installs.
+
+
+7.12 Wiring that moved the model the wrong way
+----------------------------------------------
+
+The model first took the extracted capacitance between each branch's own
+plate nets and counted a summing node's capacitance to the opposite output
+against CF. With the drawn first integrator the model's f0 rose by 0.13%
+and its error against the transistors grew from 0.15% to 0.28% at tt
+(``signoff sim signoff/natif.toml model``). A run with the two couplings
+from the summing nodes to the opposite outputs (26.8 and 23.9 fF) removed
+from the netlist moved the transistor fit from 0.99896 to 0.99514 MHz,
+against 0.43% by hand, so that sign was right. The cause was what the
+first count left out: each top-plate bus sees the other side's bottom
+plates (4.6 fF from topp to CB's N plate) and both outputs (7.5 and
+8.8 fF), which act as branches and feedback of the opposite sign. Counted
+so, the model reads 0.061% from the transistors at tt, and on the drawn
+macro 0.053%, of which the wiring explains 0.196% out of the 0.249% left
+by the MIM units alone.
+
+7.13 Integrators beside the macro
+---------------------------------
+
+The clock decks of the model bench load the clock generator with
+natif_int1 and natif_int2, so signoff's netlist holds them beside the
+macro, and the capacitor count found CF1 in two cells and stopped. Where a
+netlist holds natif_filter, the count now reads it alone. The OTA block
+deck also printed the input pair's gm by device name, which the extracted
+OTA does not have, and that print was removed.

@@ -21,7 +21,7 @@ proc write_netlist {cell} {
 
 # A flat copy is extracted, since the hierarchical extraction leaves out part
 # of the wiring's capacitance to the substrate (sump 83 fF against 120 fF).
-# The open views are flat already.
+# The open view is flat already.
 foreach cell {natif_int1 natif_int2 natif_filter} {
     load $cell
     select top cell
@@ -29,6 +29,5 @@ foreach cell {natif_int1 natif_int2 natif_filter} {
     flatten ${cell}_flat
     write_netlist ${cell}_flat
 }
-write_netlist natif_int1_open
 write_netlist natif_filter_open
 quit -noprompt
