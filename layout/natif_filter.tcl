@@ -69,14 +69,8 @@ proc at {instance name} {
 
 
 # Port order of spice/natif_filter.spice
-set port_order {inp inn outp outn clk iref vdd vss}
-
-proc terminal {name layer x1 y1 x2 y2} {
-    global port_order
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch $port_order $name] + 1}]
-}
+set integrator::port_order {inp inn outp outn clk iref vdd vss}
+interp alias {} terminal {} integrator::terminal
 
 # Internal net name, so that the flat extraction keeps it for the benches
 proc name_net {name layer x y} {
@@ -148,16 +142,7 @@ set signal   0.5
 # Clock bus and vdd rail, bridged from one integrator to the other
 # ------------------------------------------------------------------------------
 
-#      net   y       width
-set bus {
-       vss   -128.0  2.0
-       p1    -130.5  0.6
-       p1b   -132.0  0.6
-       p2    -133.5  0.6
-       p2b   -135.0  0.6
-       por   -136.5  0.6
-}
-foreach {net y width} $bus {
+foreach {net y width} $integrator::tracks {
     set bus_y($net) $y
     hwire metal3 401.0 [expr {[edge xint2 left] + 3.0}] $y $width
 }
@@ -386,7 +371,7 @@ lef write -hide
 # A flat copy with each summing node cut 1 um before its OTA input, each
 # cmfb cut just outside its OTA's pin, and por cut above the bias, so that
 # a bench can hold the reset low. Each side of a cut is a port.
-lappend port_order lpp lpn sump1 sumn1 cmfb1 ota1_inn ota1_inp ota1_cmfb \
+lappend integrator::port_order lpp lpn sump1 sumn1 cmfb1 ota1_inn ota1_inp ota1_cmfb \
                    sump2 sumn2 cmfb2 ota2_inn ota2_inp ota2_cmfb por bias_por
 select top cell
 flatten natif_filter_open

@@ -21,7 +21,7 @@ from waveform import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 
 SWEEP_MHZ    = (0.1, 5.0)
-SWEEP_STEPS  = 36
+SWEEP_STEPS  = 121
 NEAR_MHZ     = (0.9, 1.1)
 NEAR_STEPS   = 41
 SWEEP_LENGTH = 4000
