@@ -31,7 +31,7 @@ cloadn outn 0 1p
 
 * KLU solves the transient a fifth faster than Sparse
 .options method=gear klu
-.save v(srcp) v(srcn) v(outp) v(outn) v(xdut.p1e) v(xdut.p2e) i(vdd)
+.save v(srcp) v(srcn) v(outp) v(outn) v(xdut.p1e) v(xdut.p2e) v(xdut.p2) i(vdd)
 .tran 0.5n {171*tper}
 
 .control
@@ -42,7 +42,8 @@ let vin  = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let p1e  = v(xdut.p1e)
 let p2e  = v(xdut.p2e)
-wrdata pulse.txt vin vout p1e p2e
+let p2   = v(xdut.p2)
+wrdata pulse.txt vin vout p1e p2e p2
 let tstart = 20 * (time[length(time) - 1] / 171)
 let tstop = time[length(time) - 1]
 meas tran idd_avg avg i(vdd) from=$&tstart to=$&tstop

@@ -119,7 +119,7 @@ def set_parameters(text, parameters, where):
 
 
 def transistor_pulse(folder, header, netlist, clock):
-    """Run the pulse deck on the netlist under test and fit it."""
+    """Run the pulse deck on the netlist under test, fit it and read its integrating window."""
     run = folder / "pulse"
     run.mkdir(parents=True, exist_ok=True)
     deck = inline(ROOT / "benches" / "pulse.sp", defined(netlist))
@@ -128,13 +128,13 @@ def transistor_pulse(folder, header, netlist, clock):
     target = run / "run.sp"
     target.write_text("\n".join([title, f".include {header}", f".include {netlist}", body, ""]))
     ngspice(target, run, "pulse")
-    table = waveform.read_table(run / "pulse.txt", ("time", "vin", "vout", "p1e", "p2e"))
+    table = waveform.read_table(run / "pulse.txt", ("time", "vin", "vout", "p1e", "p2e", "p2"))
     u_phase1, u_phase2, x1, fs = pulse_fit.sequences(table)
     try:
         b, a = pulse_fit.fit(u_phase1, u_phase2, x1)
     except ValueError as error:
         raise MeasurementError(f"{table.path}: {error}") from None
-    return u_phase1, u_phase2, b, a, fs
+    return u_phase1, u_phase2, b, a, fs, pulse_fit.integrating_window(table) * 1e9
 
 
 def filter_gains(folder, header, netlist):
@@ -220,11 +220,13 @@ def measure():
     units_only, count, plates, ground = netlist_caps.capacitors([netlist])
     total = {key: units_only[key] + plates[key] for key in units_only}
 
-    # OTA gain, integrating window and settling at this corner
+    # transistor pulse, whose clocks give the integrating window of the
+    # extracted clock generator under its own load
+    u_phase1, u_phase2, b, a, fs, window = transistor_pulse(folder, header, netlist, clock)
+
+    # OTA gain and settling at this corner
     gains = figures(block(folder, header, netlist, "benches/blocks/ota_loop.sp"),
                     ("dc_gain_db_ota1_ph2", "dc_gain_db_ota2_ph2"), "ota_loop")
-    window = figures(block(folder, header, netlist, "benches/blocks/clkgen_timing.sp", clock),
-                     ("window_ns",), "clkgen_timing")["window_ns"]
     networks = {
         "ota1": {"cfeed": mean(total, "CF1"),
                  "cbranch": mean(total, "CIN") + mean(total, "CD") + mean(total, "CB")},
@@ -243,7 +245,6 @@ def measure():
     in_filter = filter_gains(folder, header, netlist)
 
     # transistors and model on the same input samples
-    u_phase1, u_phase2, b, a, fs = transistor_pulse(folder, header, netlist, clock)
     try:
         f0_transistors, q_transistors, _ = biquad.centre(b, a, fs)
     except ValueError as error:

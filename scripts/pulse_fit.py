@@ -48,6 +48,25 @@ def sequences(table):
     return u_phase1, u_phase2, x1, fs
 
 
+def integrating_window(table):
+    """Shortest time from a rise of p2 to the next fall of p2e over the record."""
+    level = waveform.clock_level(table, ("p2", "p2e"))
+    rises = waveform.edges(table, "p2", level, rising=True)
+    falls = waveform.edges(table, "p2e", level, rising=False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append(later[0] - rise)
+    if len(windows) < MINIMUM_PERIODS:
+        raise MeasurementError(f"{table.path}: {len(windows)} windows from p2 to p2e, "
+                               f"at least {MINIMUM_PERIODS} needed")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if max(windows) > 0.75 * period:
+        raise MeasurementError(f"{table.path}: a fall of p2e is missing after a rise of p2")
+    return min(windows)
+
+
 # ------------------------------------------------------------------------------
 # Least-squares fit
 # ------------------------------------------------------------------------------

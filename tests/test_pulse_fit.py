@@ -10,6 +10,7 @@ import pytest
 import biquad
 import pulse_fit
 import waveform
+from waveform import MeasurementError
 from conftest import FS, Clock, assert_fails, damage_cell, figures, held_output, run_script, write_pwl
 
 SETTLING = 20
@@ -51,7 +52,8 @@ def pulse_record(folder, caps=biquad.DESIGN, fs=FS, delay=0.25, slip=0, drop=(),
     held = [x1[min(max(m + slip, 0), len(x1) - 1)] for m in range(PERIODS + 2)]
     vout = held_output(clock, held)
 
-    signals = {"vin": vin, "vout": vout, "p1e": clock.points("p1e"), "p2e": clock.points("p2e")}
+    signals = {"vin": vin, "vout": vout, "p1e": clock.points("p1e"), "p2e": clock.points("p2e"),
+               "p2": clock.points("p2")}
     for name in drop:
         del signals[name]
     return write_pwl(folder / "pulse.txt", signals)
@@ -143,6 +145,30 @@ def test_pulse_at_record_start(tmp_path):
     assert start == SETTLING
     with pytest.raises(ValueError, match="too early"):
         pulse_fit.fit(u_phase1[start - 2:], u_phase2[start - 2:], x1[start - 2:])
+
+
+def test_integrating_window(tmp_path):
+    # the clock of conftest.Clock rises 1.5 ns into phase 2 and p2e falls 1.5 ns before its end
+    table = waveform.read_table(pulse_record(tmp_path), ("p2", "p2e"))
+    assert pulse_fit.integrating_window(table) == pytest.approx(1 / FS / 2 - 3e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("short", [5, 150])
+def test_integrating_window_takes_the_shortest(tmp_path, short):
+    clock = Clock(PERIODS, stretched=short, extra=-4e-9)
+    signals = {"p2": clock.points("p2"), "p2e": clock.points("p2e")}
+    table = waveform.read_table(write_pwl(tmp_path / "pulse.txt", signals), ("p2", "p2e"))
+    assert pulse_fit.integrating_window(table) == pytest.approx(1 / FS / 2 - 7e-9, abs=2e-12)
+
+
+def test_integrating_window_missing_fall(tmp_path):
+    clock = Clock(PERIODS)
+    gone = (clock.p2e_fall[40], clock.p2_rise[41])
+    points = [point for point in clock.points("p2e") if min(abs(point[0] - time) for time in gone) > 1e-9]
+    signals = {"p2": clock.points("p2"), "p2e": points}
+    table = waveform.read_table(write_pwl(tmp_path / "pulse.txt", signals), ("p2", "p2e"))
+    with pytest.raises(MeasurementError, match="missing"):
+        pulse_fit.integrating_window(table)
 
 
 # A late slip is absorbed by b2 and leaves f0, Q and the gain magnitude
