@@ -118,13 +118,20 @@ blocks: netlist layout | tool-ngspice
 	    echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || exit 1; done; done
 
 # Every block deck and the filter's pulse, loop and startup benches at the
-# crossings. Failures are recorded too, and fail the target at the end.
+# crossings, the block decks of each crossing on one core beside the others.
+# Failures are recorded too, and fail the target at the end.
 crossings: netlist layout | tool-ngspice tool-signoff
-	@mkdir -p build
+	@mkdir -p build/crossings-blocks
+	@for corner in $(CROSSINGS); do \
+	    { status=0; for deck in $(BLOCK_DECKS); do \
+	          echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || { echo "FAILED"; status=1; }; \
+	      done; echo "blocks $$status"; } > build/crossings-blocks/$$corner.log 2>&1 & \
+	done; wait
 	@{ echo "Crossing corners, written by make crossings"; status=0; \
-	  for corner in $(CROSSINGS); do for deck in $(BLOCK_DECKS); do \
-	      echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || { echo "FAILED"; status=1; }; \
-	  done; done; \
+	  for corner in $(CROSSINGS); do \
+	      grep -v '^blocks ' build/crossings-blocks/$$corner.log; \
+	      grep -q '^blocks 0$$' build/crossings-blocks/$$corner.log || status=1; \
+	  done; \
 	  echo "== filter benches"; \
 	  signoff sim benches/crossings.toml pulse loop startup --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	      --out build/crossings || { echo "FAILED"; status=1; }; \

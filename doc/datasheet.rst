@@ -17,9 +17,9 @@ switched-capacitor common-mode feedback. A cross-coupled NOR generator makes
 the two non-overlapping phases and their early copies for bottom-plate
 sampling. A wide-swing cascode bias cell, fed by a 10 uA reference current,
 makes the bias voltages, the input and output common-mode references (vicm
-and vocm) and a power-on reset that is counted on the clock. The first
-integrator is drawn in Magic, and every figure marked "extracted" below was
-simulated with its extracted capacitance.
+and vocm) and a power-on reset that is counted on the clock. The whole
+filter is drawn in Magic as one macro, and every figure marked "extracted"
+below was simulated with its extracted capacitance.
 
 The block diagram is shown below. x1 (outp, outn) is the bandpass output,
 and x2 is the internal lowpass node.
@@ -127,14 +127,12 @@ low).
 
 The characteristics below hold over the operating conditions of section 3.
 Each figure is the worst over the four sign-off corners, from the CI run
-(``.ci/run`` on a clean clone of commit 08e5d86, ``signoff run
-signoff/natif.toml`` and ``signoff run signoff/natif_int1.toml``). The basis
-"extracted" is the filter with the capacitance extracted from the drawn
-first integrator and the schematics of the other cells. "extracted and
-model" adds the model's 3-sigma capacitor-ratio spread to the transistor
-fit, or compares the model with it. "open" marks a row that stands in the
-pending list, because its bench drives the drawn integrator with schematic
-cells.
+(``.ci/run`` on a clean clone of commit 021dd11, ``signoff run`` on
+``signoff/natif.toml``, ``signoff/natif_filter.toml`` and
+``signoff/natif_int1.toml``). The basis "extracted" is the filter with the
+capacitance extracted from the drawn macro, and "extracted, open" its open
+view with the OTA loops cut. "extracted and model" adds the model's 3-sigma
+capacitor-ratio spread to the transistor fit, or compares the model with it.
 
 .. list-table::
    :header-rows: 1
@@ -149,119 +147,121 @@ cells.
    * - Centre frequency, tt
      - function_tt
      - 0.99 to 1.01 MHz
-     - 0.9989 MHz
+     - 0.9980 MHz
      - tt
      - extracted
    * - Centre frequency
      - function
      - 0.99 to 1.01 MHz
-     - 0.9983 MHz
-     - ss_hot
+     - 0.9977 MHz
+     - ff_cold
      - extracted
    * - Centre frequency with 3-sigma capacitor-ratio mismatch
      - f0
      - 0.99 to 1.01 MHz
-     - 0.9956 to 1.0017 MHz
-     - ss_hot, ff_cold
+     - 0.9950 to 1.0007 MHz
+     - ff_cold, tt
      - extracted and model
    * - Q with 3-sigma capacitor-ratio mismatch
      - q
      - 4.5 to 5.5
-     - 4.916 to 4.993
-     - ff_cold, ss_cold
+     - 4.908 to 4.981
+     - ff_cold, tt
      - extracted and model
    * - Gain at centre
      - gain
      - -1 to +1 dB
-     - +0.29 dB
-     - ss_cold
+     - +0.27 dB
+     - ss_hot
      - extracted
    * - THD, 1.024 MHz at 0.5 Vpp differential
      - thd
      - at most -50 dBc
-     - -83.3 dBc
-     - ss_cold
+     - -83.5 dBc
+     - ff_cold
      - extracted
    * - THD with transistor mismatch, five samples
      - thd_mismatch
      - at most -50 dBc
-     - -83.2 dBc
-     - tt, sample 2
+     - -79.5 dBc
+     - tt, sample 5
      - extracted
    * - OTA phase margin, four networks
      - pm
      - at least 60 deg
-     - 79.7 deg
+     - 81.7 deg
      - ff_cold
-     - extracted
+     - extracted, open
    * - Common-mode loop phase margin
      - cm_pm
      - at least 60 deg
-     - 79.0 deg
+     - 78.9 deg
      - ss_cold
-     - extracted
+     - extracted, open
    * - Settling margin in the integrating window
      - settling
      - at least 0 ns
-     - 11.97 ns
+     - 16.40 ns
      - ss_cold
      - extracted
-   * - First integrator alone, settling margin
+   * - First integrator with its drawn neighbours, settling margin
      - int1_settling
      - at least 0 ns
-     - 3.68 ns
+     - 2.96 ns
      - ss_hot
-     - extracted, open
+     - extracted
    * - Common-mode settling after power-up
      - cm_startup
      - at most 5 cycles
      - 3.82 cycles
-     - ss_hot
+     - ss_cold
      - extracted
    * - Output noise, 0 to 5.12 MHz (estimate)
      - noise
      - at most 500 uVrms
-     - 311 uVrms
+     - 306 uVrms
      - ss_hot
-     - extracted, estimate
+     - extracted, open, estimate
    * - Supply current
      - idd
      - at most 2.4 mA
-     - 1.76 mA
+     - 1.80 mA
      - tt
      - extracted
    * - Model against transistors on centre frequency
      - model_agreement
      - at most 0.5%
-     - 0.23%
+     - 0.079%
      - ss_cold
      - extracted and model
    * - Centre frequency at a 20.48 MHz clock (stretch)
      - f0_fast_clock
      - 1.98 to 2.02 MHz
-     - 1.9924 MHz
+     - 1.9911 MHz
      - ss_hot
      - extracted
    * - THD (stretch)
      - thd_stretch
      - at most -60 dBc
-     - -83.3 dBc
-     - ss_cold
+     - -83.5 dBc
+     - ff_cold
      - extracted
 
-The output common-mode reference vocm is not a row of the table. It lies at
-0.600 V at tt and spreads from 0.523 V (ff_cold) to 0.662 V (ss_hot) over
-the sign-off corners and from 0.472 to 0.690 V over the crossings, against
-a goal of 0.60 V within 30 mV, and stands in the pending list (schematic,
-``scripts/block_sim.sh benches/blocks/bias_startup.sp`` at each corner and
-``make crossings``).
+The centre frequency of the macro alone (row filter_function of
+``signoff/natif_filter.toml``, 0.99 to 1.01 MHz) is 0.9977 MHz at worst
+(ff_cold, extracted).
+
+The output common-mode reference vocm is not a row of the table. In the
+filter it lies at 0.598 V at tt and spreads from 0.526 V (ff_cold) to
+0.655 V (ss_hot) over the sign-off corners (loop bench of the CI run,
+extracted), against a goal of 0.60 V within 30 mV, and stands in the
+pending list.
 
 5. Typical curves
 =================
 
 The curves below are drawn by ``make plots`` (``scripts/plots.py``) from
-the runs named in each footer, all at tt on the extracted first integrator
-with the schematics of the other cells.
+the runs named in each footer, all at tt on the extracted macro.
 
 The frequency response of the model, the transistor pulse fit and the ideal
 H(z) is shown below (``make sweep``). The model lies up to 0.10 dB from
@@ -290,15 +290,24 @@ unit, with a unit sigma of 0.58%, is shown below (``make montecarlo``). Its
 6. Layout
 =========
 
-The first integrator (natif_int1) is drawn in Magic with the kit's device
-generators, one Tcl script a block under ``layout/``. The 238 MIM units of
-natif_array1, dummies included, share one common-centroid grid with a ring
-of dummies and their top plates on the summing nodes. The OTA's input pair
-is common-centroid between dummies inside a guard ring, and the two
-differential halves are mirrored about one axis. The CI run of
-``signoff run signoff/natif_int1.toml`` reports zero DRC errors, an LVS
-match for every drawn cell and the areas and extracted wiring capacitance
-in the following table.
+The filter is one drawn macro, natif_filter, of 776.2 x 363.6 um, drawn in
+Magic with the kit's device generators, one Tcl script a block under
+``layout/``. Each capacitor array shares one common-centroid grid of 50 fF
+MIM units with a ring of dummies and the top plates on the summing nodes,
+and its source-plate switches are mirrored about the array's axis. Each
+OTA's input pair is common-centroid between dummies inside a guard ring,
+and each integrator's two halves are mirrored about one axis. The clock
+generator's p1 and p2 paths are mirror images, and the bias cell's mirror
+devices are interdigitated with dummies and its resistors segmented with
+dummies at both ends.
+
+The two integrators sit side by side on one clock bus, with the bias and the
+clock generator under a channel of bias and early-phase tracks. The loops
+x1 and x2 leave each integrator between its OTA and its CMFB and run in a
+channel over both integrators, so no clock or loop wire crosses a summing
+node. The CI run of ``signoff run signoff/natif_filter.toml`` reports zero
+DRC errors, an LVS match for every cell, a LEF that agrees with the layout,
+and the areas and extracted wiring capacitance in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -308,14 +317,26 @@ in the following table.
      - Size
      - Area
      - Extracted wiring capacitance
+   * - natif_filter
+     - 776.2 x 363.6 um
+     - 282,250 um2
+     - 10,650 fF
    * - natif_int1
      - 403.9 x 267.5 um
      - 108,043 um2
-     - 5051 fF
+     - 5,051 fF
+   * - natif_int2
+     - 346.3 x 267.5 um
+     - 92,635 um2
+     - 2,804 fF
    * - natif_array1
      - 244.1 x 250.0 um
      - 61,025 um2
-     - 3490 fF
+     - 3,490 fF
+   * - natif_array2
+     - 186.5 x 170.8 um
+     - 31,854 um2
+     - 1,248 fF
    * - natif_ota
      - 81.8 x 73.2 um
      - 5,988 um2
@@ -324,10 +345,22 @@ in the following table.
      - 64.0 x 44.0 um
      - 2,816 um2
      - 296 fF
+   * - natif_clkgen
+     - 115.9 x 18.0 um
+     - 2,087 um2
+     - 343 fF
+   * - natif_bias
+     - 442.4 x 66.6 um
+     - 29,478 um2
+     - 1,877 fF
 
-The layout of natif_int1, drawn by ``make layout-png``, is shown below.
+The pins of section 2 are labelled on metal at the macro's edges: inp and
+inn on the left, outp and outn on the top, clk and iref on the bottom, and
+vdd and vss on metal4 straps at the left edge. Magic writes the macro's
+LEF, and ``xschem/natif_filter.sym`` places it in a schematic. The layout,
+drawn by ``make layout-png``, is shown below.
 
-.. image:: natif_int1_layout.png
+.. image:: natif_filter_layout.png
 
 
 7. Application information
@@ -336,16 +369,15 @@ The layout of natif_int1, drawn by ``make layout-png``, is shown below.
 The clock must be a full-swing square wave with a duty cycle near 50%.
 natif_clkgen makes the non-overlap of 1 to 3 ns and the early phases from
 it. At 20.48 MHz the centre moves to 2.00 MHz with the same capacitors
-(1.9924 MHz at worst, section 4), but the integrating window falls to about
+(1.9911 MHz at worst, section 4), but the integrating window falls to about
 21 ns and the OTAs no longer settle to 0.1% in every phase at ss (``make
 fast-clock``, settle bench at ss_hot and ss_cold, schematic, recorded run R10
 of the design review).
 
 The reference current sets every bias current and vocm, which is iref
 through a res_high_po resistor. vocm therefore follows the resistor corner
-and lies between 0.47 and 0.69 V over the corners and crossings (section
-4). It
-should stay within 30 mV of 0.60 V, and three recorded attempts to hold it
+and lies between 0.526 and 0.655 V over the sign-off corners (section 4).
+It should stay within 30 mV of 0.60 V, and three recorded attempts to hold it
 there with a bandgap did not land. A source of iref with 10 Mohm in parallel
 is assumed.
 

@@ -563,6 +563,23 @@ end of the ramp, so the row is met, but the reset does not hold the
 filter until the supply is near its working range. A detector that also
 watches the supply would fix it and is not built.
 
+3.22 Sign-off on the macro over the time aim
+--------------------------------------------
+
+With every bench on the extracted macro, the CI run of commit 021dd11
+ended in SIGNOFF PASS for all three configurations but took 45.9 minutes
+against the aim of 30. At ss_hot the pulse run took 221 s against 164 s on
+the drawn first integrator with the other cells as schematics, the thd run
+443 s against 368 s and the model bench 587 s against 191 s. The model bench
+had taken on the clock block deck, which now simulates the clock generator
+with both extracted integrators and the bias as its load (about 180 s), and
+the loop deck on the open macro for the gain check. The configurations also
+ran one after the other, and the fault runs at the end of each left most
+cores idle. Three changes followed. The model bench reads the integrating
+window from the clocks of its own pulse run on the macro, the CA slip is
+aimed at the typical corner's function row instead of every corner, and
+``.ci/run`` starts the three configurations side by side.
+
 4. Measurement known answers
 ============================
 

@@ -224,7 +224,83 @@ and M2 were found when the model was built.
        comparison fits from period 10.
      - ``make mismatch-transistors``, design note 7.9.
 
-3. Recorded runs
+3. Review of the drawn first integrator and the model
+====================================================
+
+The landing with the drawn first integrator and the model was reviewed
+against the specification, with single-corner benches and a reading of the
+netlists, the extraction and the recorded runs. The findings below were
+shown with numbers, and the table gives the fix and the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pulse fit started at the first period and took in the reset
+       release and the settling of the offsets. With the kit's transistor
+       mismatch two of 20 samples fell outside the f0 and Q bands.
+     - serious
+     - ``scripts/pulse_fit.py`` fits from two periods before the pulse to
+       the end of the record.
+     - ``tests/test_pulse_fit.py``: a 24 mV reset step and a 10 mV offset
+       ramp ahead of the pulse move f0 and Q by less than 0.01%, while a
+       fit of the whole record reads Q = 1.24. ``make
+       mismatch-transistors``, recorded run D1 below.
+   * - D2
+     - The model took the OTA's gain from block decks biased by ideal
+       servos and an ideal vocm, 4.5 dB above the OTA's gain in the filter
+       at ff_cold.
+     - moderate
+     - The OTA block decks take their bias, vicm and vocm from natif_bias.
+       The model bench runs the loop deck on the macro's open view, prints
+       each OTA's block gain beside its gain in the filter
+       (a0_filter_db_ota1, a0_filter_db_ota2) and fails where the two
+       differ by more than 1 dB.
+     - The model bench at every corner. ``tests/test_model_bench.py`` reads
+       the filter's gains from a loop log in both orders and fails on a
+       missing or garbled one.
+   * - D3
+     - The model read the MIM units only and missed the plate-to-plate
+       wiring, which differs from branch to branch, and model_error_pct
+       read 0.16 to 0.23%.
+     - moderate
+     - ``scripts/netlist_caps.py`` adds to each branch the extracted
+       capacitance between its plate nets, counts a top-plate bus's or
+       summing node's wiring to the other side's plates and output
+       against the branch, and gives each summing node's capacitance to
+       ground to the model's finite-gain term. The model bench prints
+       model_error_pct, model_error_units_pct (the units alone) and
+       wiring_shift_pct.
+     - The model bench at every corner. ``tests/test_model_bench.py`` and
+       ``tests/test_model.py`` (the summing-node term against the closed
+       form). Design note 7.12.
+   * - D4
+     - natif_int2, natif_clkgen and natif_bias were schematics with wire
+       loads 10 to 20 times lighter than the drawn first integrator showed,
+       and the clock block deck loaded each phase with lumped capacitors.
+     - moderate
+     - The whole biquad is drawn as the macro natif_filter, and every bench
+       simulates its flat extraction or its open view. The clock block
+       decks load the clock generator with the extracted integrators.
+     - ``signoff run signoff/natif_filter.toml`` (DRC, LVS, LEF, the
+       function row and the layout fault), every bench of
+       ``signoff/natif.toml``, and the clock block deck, which the model
+       bench runs at every corner.
+   * - D5
+     - The crossings were recorded with the earlier loop deck on an
+       unsorted extraction.
+     - moderate
+     - ``make crossings`` was run again on the extracted macro.
+     - ``doc/crossings.txt``, recorded run D5 below.
+
+4. Recorded runs
 ================
 
 The runs below are outside CI and were made with the make targets named,
