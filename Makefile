@@ -17,7 +17,7 @@ EXTRACTED := natif_int1 natif_int2 natif_filter natif_filter_open
 BENCH    ?= pulse
 CORNER   ?= tt
 
-.PHONY: requirements all netlist arrays layout layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock \
+.PHONY: requirements all netlist arrays layout extracted layout-png sim test signoff blocks crossings switch-sweep pulse-shift fast-clock \
         sweep montecarlo mismatch-transistors fast-clock-model plots clean
 
 all: netlist
@@ -79,6 +79,15 @@ build/layout/%.spice: build/layout/extract.log
 	sed -E -e ':a' -e 's#(\<x[a-z0-9_]*)[./]#\1_#' -e 'ta' -e 's/^(\.subckt|\.ends) $*_flat/\1 $*/' $$raw > $@.unsorted
 	$(PYTHON) scripts/sort_parasitics.py $@.unsorted $@
 
+# signoff's own extraction of each leaf, flat with the schematic's port order
+# and net names, which the block decks simulate with each device's parallel
+# fingers merged
+extracted: netlist layout | tool-signoff
+	signoff extract signoff/natif.toml $(CELLS)
+	@mkdir -p build/blockcells
+	@for cell in $(CELLS); do \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/blockcells/$$cell.spice || exit 1; done
+
 # KLayout's Python module draws the committed picture of the layout
 layout-png: build/layout/natif_filter.mag
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/natif_filter.gds doc/natif_filter_layout.png 1000
@@ -113,14 +122,14 @@ CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rclow ff_cold_rchigh
 comma := ,
 space := $(subst ,, )
 
-blocks: netlist layout | tool-ngspice
+blocks: extracted | tool-ngspice
 	@for deck in $(BLOCK_DECKS); do for corner in $(BLOCK_CORNERS); do \
 	    echo "== $$deck $$corner"; scripts/block_sim.sh $$deck $$corner || exit 1; done; done
 
 # Every block deck and the filter's pulse, loop and startup benches at the
 # crossings, the block decks of each crossing on one core beside the others.
 # Failures are recorded too, and fail the target at the end.
-crossings: netlist layout | tool-ngspice tool-signoff
+crossings: extracted | tool-ngspice tool-signoff
 	@mkdir -p build/crossings-blocks
 	@for corner in $(CROSSINGS); do \
 	    { status=0; for deck in $(BLOCK_DECKS); do \
@@ -138,7 +147,7 @@ crossings: netlist layout | tool-ngspice tool-signoff
 	  echo "exit $$status"; } 2>&1 | tee doc/crossings.txt
 	@tail -n 1 doc/crossings.txt | grep -q '^exit 0$$'
 
-switch-sweep: netlist | tool-ngspice
+switch-sweep: extracted | tool-ngspice
 	{ echo "Source-plate switch time constants (ns), written by make switch-sweep"; \
 	  for corner in ss_cold ff_cold; do echo "[$$corner]"; \
 	      scripts/block_sim.sh benches/blocks/switch_ron.sp $$corner || exit 1; done; } > doc/switch_ron.txt

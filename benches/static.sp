@@ -12,8 +12,11 @@
 * A 1 Tohm shunt on every node carries the first transient step at ss, where
 * the floating bodies and summing nodes otherwise stall it at t = 0. More
 * Newton steps with gmin = 1e-11 carry it through 0.39 us at ff with high
-* passives, where an OTA's CMFB sink source stalled it.
-.options method=gear maxord=2 rshunt=1e12 reltol=1e-3 vntol=1e-5 abstol=1e-10 itl4=200 gmin=1e-11
+* passives, where an OTA's CMFB sink source stalled it. A 10 aF shunt on every
+* node gives the transistors' inner drain and source nodes, which have no
+* capacitance of their own, the charge that carries the step through the
+* stall at ss_cold_hv of design note 3.23; every wired node has 1 fF or more.
+.options method=gear maxord=2 rshunt=1e12 cshunt=1e-17 reltol=1e-3 vntol=1e-5 abstol=1e-10 itl4=200 gmin=1e-11
 .save all
 
 .control

@@ -264,9 +264,9 @@ The curves below are drawn by ``make plots`` (``scripts/plots.py``) from
 the runs named in each footer, all at tt on the extracted macro.
 
 The frequency response of the model, the transistor pulse fit and the ideal
-H(z) is shown below (``make sweep``). The model lies up to 0.10 dB from
-the fit between 0.9 and 1.1 MHz at the four corners
-(``doc/model_sweep.txt``).
+H(z) is shown below (``make sweep``). The model lies up to 0.055 dB
+(ff_cold) and 0.70 degrees (ss_cold) from the fit between 0.9 and 1.1 MHz
+at the four corners (``doc/model_sweep.txt``).
 
 .. image:: response_tt.png
 

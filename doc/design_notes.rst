@@ -580,6 +580,48 @@ window from the clocks of its own pulse run on the macro, the CA slip is
 aimed at the typical corner's function row instead of every corner, and
 ``.ci/run`` starts the three configurations side by side.
 
+3.23 Held-network transient stalls on the macro's open view
+------------------------------------------------------------
+
+``make crossings`` on the extracted macro stalled the loop bench's 3 us
+transient at ss_cold_hv at 0.196 us with "timestep too small" on the inner
+drain node of one transistor of the open view. The other seven corners and
+crossings ran. A retry inside the deck with reltol = 2e-3 ran to the end,
+but the aborted first analysis stays in the log and signoff rightly counts
+the run as failed, so the retry was dropped. The inner drain and source
+nodes of the kit's transistors carry no capacitance of their own, and the
+stall is a step that halves without end on such a node. A shunt of 10 aF
+from every node to ground (ngspice's cshunt, against the 1 fF and more of
+every wired node) gives them one. With it the loop bench ran at all four
+corners and four crossings (``signoff sim``, loop alone), read pm 83.6
+degrees and cm_pm 85.2 degrees at ss_cold_hv, and read the other seven
+corners' margins as before to 0.01 degree (81.72 and 78.91 degrees at
+their worst, ff_cold and ss_cold). ``make crossings`` was then run again
+with the deck.
+
+3.24 Crossing block decks on the leaf schematics
+-----------------------------------------------
+
+The first ``make crossings`` on the extracted macro still ran the block
+decks on the leaf schematics, with only the integrators extracted. There the
+clock generator's non-overlap read 0.76 to 0.77 ns at ff_cold_rchigh and
+0.97 to 1.00 ns at ss_cold_hv (biquad's and cascade's loads), at or under
+the budget's 1 ns, while the drawn cell, which every
+filter bench simulates, is slower by its wiring (note 6.5). The block decks
+now run the drawn leaves: ``make extracted`` has signoff extract each leaf
+(flat, with the schematic's port order and net names), and
+``scripts/merge_fingers.py`` merges each device's parallel fingers, as
+Magic's own extraction of the integrators does. Finger by finger, the
+bias start-up deck had not finished its first of three transients after
+18 minutes at tt, against 3.1 minutes merged. At tt the two netlists read
+the same figures to within 0.1%: non-overlap 1.6211 and 1.6217 ns,
+integrating window 46.693 and 46.691 ns, phase margins within 0.01 degree
+and the bias current within 0.002 uA (block decks at tt, both netlists).
+The bias alone deck read the por driver's current through a device name,
+which the extraction does not keep; a nodeset on the counter's last output
+now holds por high at the operating point instead, as at power-up, and the
+cell draws 199.9 to 210.7 uA there at tt.
+
 4. Measurement known answers
 ============================
 
@@ -590,6 +632,35 @@ The review of the plan quotes Q = 5.31 for ratios with d = k/Q set in the S
 plane. The poles of those ratios, computed from the equations both from the
 roots in z and through the S plane, give Q = 5.325 with
 d = 0.063359. The fit's known-answer test uses 5.325.
+
+4.2 Q moved by where the pulse falls
+------------------------------------
+
+``make pulse-shift`` on the extracted macro, after the fit was moved to
+start two periods before the pulse, read a gain at centre of 0.2733 dB with
+the pulse in mid-phase 2 and 0.3052 dB with it moved by T/2 into mid-phase
+1, 0.032 dB apart against the 0.02 dB of review R2 (the schematic had read
+0.0001 dB). Q read 4.9472 and 4.9685, and f0 0.99799 and 0.99798 MHz. Fits
+from any start between period 2 and the pulse read the same, so the fit's
+window was not the cause. From the two runs, the response to a phase-2
+sample and to the phase-1 sample one half period later were separated: each
+rings with Q = 4.970 and 4.969 (a fit of its ringing alone), and they
+differ by about 0.13 mV of 23 mV in their first periods, so a phase-1
+sample carries slightly more charge than a phase-2 one on the drawn macro.
+The one regression of poles and numerator assumes equal charges, and with
+the pulse in mid-phase 2 it tilted the poles to absorb the difference.
+
+The fit now takes the poles from the ringing after the pulse alone and the
+numerator, with the poles held, from two periods before the pulse on. By
+hand from the same runs, it reads Q = 4.9668 and 4.9687 and gains of
+0.3031 and 0.3055 dB, 0.0024 dB apart, and the model (Q = 4.9711 at tt)
+lies 0.09% from the transistors' Q instead of 0.48%. The known-answer test
+gives the equations a phase-1 charge 1% above the phase-2 one: the fit
+returns the poles to 1e-6 with either pulse placement, and the earlier
+regression reads Q 0.52% low with the pulse on phase 2 of one period and
+phase 1 of the next, near the 0.43% seen on the macro. Every figure of the pulse fit moves
+with this change: Q by about +0.4% and the gain at centre by about
++0.03 dB at tt, and f0 by less than 0.003%.
 
 5. Planted faults
 =================
@@ -1013,3 +1084,33 @@ macro, and the capacitor count found CF1 in two cells and stopped. Where a
 netlist holds natif_filter, the count now reads it alone. The OTA block
 deck also printed the input pair's gm by device name, which the extracted
 OTA does not have, and that print was removed.
+
+7.14 Mismatch samples with the fit from the pulse
+-------------------------------------------------
+
+After the pulse fit was changed for review D1 (poles from the ringing after
+the pulse, numerator from two periods before it, note 4.2), ``make
+mismatch-transistors`` was run again on the extracted macro, 20 samples at
+tt on 3 cores in 25 minutes. Every sample lies inside the specification's
+bands: f0 0.99777 to 0.99870 MHz and Q 4.956 to 4.971, against
+0.99797 MHz and 4.967 for the plain tt run. The script now reads the bands
+from the locked limits and lists any sample outside them. The record also
+gives the earlier fit, one regression of the whole record from period 2,
+which on the same runs reads f0 from 0.99211 to 1.02686 MHz and Q from
+4.23 to 5.89, with four samples outside the f0 band and five outside the Q
+band, the fault that the review found.
+
+The 3-sigma spread over the mean is 0.086% for f0 and 0.225% for Q. By
+hand, the capacitors alone at the kit's unit sigma of 0.094% give 0.044%
+and 0.11% (model, 1000 draws), so the samples spread twice as far as their
+capacitors in both, and the transistors' own mismatch accounts for the
+rest; in the model at tt a 30% change of the OTA gain moves Q by 0.1% and
+f0 by 0.03%. The samples stay well inside the model's spread at its
+conservative unit sigma of 0.58% (0.27% and 0.69%), which the f0 and q
+rows use. A first run of this record, with the fit from two periods before
+the pulse in one regression, read a Q spread of 0.75%: the charge of a
+phase-1 sample against a phase-2 sample (note 4.2) differs from sample to
+sample, and that fit turned the difference into Q. The first record of all,
+with the second integrator a schematic and the fit from period 10, read
+0.045% and 0.24%.
+

@@ -227,11 +227,10 @@ and M2 were found when the model was built.
 3. Review of the drawn first integrator and the model
 ====================================================
 
-The landing with the drawn first integrator and the model was reviewed
-against the specification, with single-corner benches and a reading of the
-netlists, the extraction and the recorded runs. The findings below were
-shown with numbers, and the table gives the fix and the test or run that
-covers each.
+The design review's section "Review of the drawn first integrator and the
+model" lists five faults of the landing with the drawn first integrator and
+the model, each shown there with numbers. The table gives each fault, the
+fix made here and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +246,9 @@ covers each.
        release and the settling of the offsets. With the kit's transistor
        mismatch two of 20 samples fell outside the f0 and Q bands.
      - serious
-     - ``scripts/pulse_fit.py`` fits from two periods before the pulse to
-       the end of the record.
+     - ``scripts/pulse_fit.py`` takes the poles from the ringing after the
+       pulse and the numerator, with the poles held, from two periods
+       before the pulse to the end of the record (design note 4.2).
      - ``tests/test_pulse_fit.py``: a 24 mV reset step and a 10 mV offset
        ramp ahead of the pulse move f0 and Q by less than 0.01%, while a
        fit of the whole record reads Q = 1.24. ``make
@@ -297,15 +297,17 @@ covers each.
      - The crossings were recorded with the earlier loop deck on an
        unsorted extraction.
      - moderate
-     - ``make crossings`` was run again on the extracted macro.
+     - ``make crossings`` was run again on the extracted macro, with the
+       block decks on the drawn leaves as signoff extracts them (design
+       notes 3.23 and 3.24).
      - ``doc/crossings.txt``, recorded run D5 below.
 
 4. Recorded runs
 ================
 
 The runs below are outside CI and were made with the make targets named,
-on the schematic, or on the extracted first integrator where the row says
-so. Their results are recorded here.
+on the extracted macro unless the row says otherwise. Their results are
+recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -335,23 +337,43 @@ so. Their results are recorded here.
        -5.4 to -1.2 ns at ss_cold, so at 20.48 MHz the OTAs do not settle
        to 0.1% in every phase. The settle bench's stimulus is laid out for
        10.24 MHz, so these margins are indicative only.
-   * - L3
+   * - D5
      - ``make crossings`` (ss_cold_hv, ff_hot_lv, ss_cold_rclow,
-       ff_cold_rchigh), filter benches on the extracted first integrator
-     - Every block deck ran at the four crossings: OTA gain 64.5 dB or more
-       and phase margin 71.5 degrees or more (block deck, stand-in bias),
-       CMFB settling within 3.6 periods, clock edges 0.36 ns or faster,
-       integrating window 45.4 ns or more, vocm 0.472 to 0.690 V and
-       natif_bias 192 to 213 uA with no second state when run alone. On the
-       filter: f0 0.99815 to 0.99954 MHz, gain 0.232 to 0.292 dB, f0 at
-       20.48 MHz 1.9952 to 1.9991 MHz, supply current 1.73 to 1.79 mA,
-       common-mode start-up 4.33 cycles or fewer (ss_cold_rclow), phase
-       margins 80.3 degrees or more and common-mode margins 80.9 degrees or
-       more. The loop bench first stalled at ff_cold_rchigh (design notes
-       3.16 and 3.20) and runs there with the mended deck. During the 20 us
-       ramp the reset released for the last time at 0.98 V (ff_hot_lv) and
-       1.23 V (ss_cold_rclow), design note 3.21. All figures are in
+       ff_cold_rchigh): block decks on the drawn leaves, filter benches on
+       the extracted macro. It replaces the record L3, made on the
+       extracted first integrator.
+     - Every block deck and every filter bench ran at the four crossings,
+       and the target passed. Block decks: OTA gain 59.7 dB (ff_hot_lv) to
+       71.2 dB with its bias from natif_bias, phase margins 71.9 degrees and
+       common-mode margins 88.3 degrees or more, CMFB settling within 3.5
+       periods, OTA settling to 0.1% within 29.5 ns. The drawn clock
+       generator holds every budget of the architecture's clocking
+       section: non-overlap 1.10 to 2.62 ns, lead 0.38 to 0.86 ns, edges
+       0.35 ns or faster, integrating windows 45.36 ns (p2) and 45.21 ns
+       (p1) or more, on the biquad's and the cascade's loads. natif_bias
+       draws 192 to 214 uA with no second state; vocm lies at 0.470 to
+       0.691 V, outside the pending goal of 0.57 to 0.63 V as at the
+       sign-off corners, and vicm falls to 0.073 V at ss_cold_rclow. On
+       the filter: f0 0.99701 to 0.99865 MHz, Q 4.943 to 4.972, gain
+       0.255 to 0.314 dB, f0 at 20.48 MHz 1.9929 to 1.9970 MHz, supply
+       current 1.747 to 1.819 mA, common-mode start-up 4.33 cycles or
+       fewer (ss_cold_rclow), phase margins 82.2 degrees and common-mode
+       margins 81.2 degrees or more (ss_cold_rclow), the loop bench at
+       ss_cold_hv with the shunt of design note 3.23. During the 20 us ramp
+       the reset released for the last time at 0.695 V at ff_hot_lv, lower
+       than the 0.98 V of the earlier record, and at 1.244 V at
+       ss_cold_rclow (design note 3.21). All figures are in
        ``doc/crossings.txt``.
+   * - D1
+     - ``make mismatch-transistors`` (tt, 20 kit mismatch samples), with
+       the fit of design note 4.2
+     - Every sample lies inside the specification's bands: f0 0.99777 to
+       0.99870 MHz and Q 4.956 to 4.971. The 3-sigma spreads are 0.086% for
+       f0 and 0.225% for Q, twice those of the capacitors alone at the
+       kit's unit sigma. On the same runs the earlier fit of the whole
+       record reads f0 up to 1.02686 MHz and Q from 4.23 to 5.89, with four
+       samples outside the f0 band and five outside the Q band. Design note
+       7.14, figures in ``doc/mismatch_transistors.txt``.
    * - L2
      - ``signoff sim benches/crossings.toml thd --corner ss_cold_rclow``,
        extracted first integrator

@@ -43,12 +43,14 @@ mkdir -p "$run"
     echo ".param vdd=$vdd"
 } > "$run/corner.spice"
 
-# Leaf netlists with xschem's commented top subcircuit restored
+# Every cell as drawn: the leaves from signoff's extraction with their fingers
+# merged (make extracted), flat with the schematic's port order and net names,
+# and the integrators above them as make layout extracts them
 for netlist in "$root"/build/netlist/*.spice; do
-    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' "$netlist"
+    extracted=$root/build/blockcells/$(basename "$netlist")
+    [[ -f $extracted ]] || { echo "block_sim.sh: $extracted is missing, run make extracted" >&2; exit 1; }
+    cat "$extracted"
 done > "$run/cells.spice"
-
-# The integrators above them, as make layout extracts them
 for level in natif_int1 natif_int2; do
     extracted=$root/build/layout/$level.spice
     [[ -f $extracted ]] || { echo "block_sim.sh: $extracted is missing, run make layout" >&2; exit 1; }
@@ -62,4 +64,5 @@ if grep -qiE '^(error|fatal)|timestep too small|simulation\(s\) aborted' run.log
     grep -iE '^(error|fatal)|timestep too small|aborted' run.log | head -5
     exit 1
 fi
-grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log || true
+# Figures, and the misses of a goal that a deck prints beside them
+grep -E '^([A-Za-z_][A-Za-z0-9_]* *= |Miss: )' run.log || true

@@ -71,34 +71,65 @@ def integrating_window(table):
 # Least-squares fit
 # ------------------------------------------------------------------------------
 
-def pulse_start(w):
-    """Index of the first period whose input sample carries the pulse."""
+def pulse_rows(w):
+    """First and last period whose input sample carries the pulse."""
     deviation = np.abs(w - np.median(w))
     if not np.any(deviation > 0):
         raise ValueError("the record holds no pulse to fit")
-    return int(np.argmax(deviation > 0.5 * np.max(deviation)))
+    carried = np.flatnonzero(deviation > 0.5 * np.max(deviation))
+    return int(carried[0]), int(carried[-1])
 
 
-def fit(u_phase1, u_phase2, x1, start=None):
+def pulse_start(w):
+    """Index of the first period whose input sample carries the pulse."""
+    return pulse_rows(w)[0]
+
+
+def _solve(columns, target):
+    if np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise ValueError("the record holds no pulse to fit")
+    return np.linalg.lstsq(columns, target, rcond=None)[0]
+
+
+def fit(u_phase1, u_phase2, x1):
     """Fit x1[n] = a1 x1[n-1] + a2 x1[n-2] + b0 w[n] + b1 w[n-1] + b2 w[n-2] + offset.
 
     Returns the numerator b and denominator a in powers of z^-1, a[0] = 1.
-    The rows run from QUIET_ROWS periods before the pulse to the end of the
-    record, so that the reset release and the settling of the offsets ahead
-    of the pulse take no part. start, if given, sets the first row instead.
+    The poles come from the ringing alone, the rows after the pulse whose
+    input terms all lie at rest, so that a small difference between the
+    charge of a phase-1 and a phase-2 sample does not move them. The
+    numerator then comes, with the poles held, from QUIET_ROWS periods
+    before the pulse to the end of the record. The reset release and the
+    settling of the offsets ahead of the pulse take no part in either.
     """
     w = np.asarray(u_phase2) + np.asarray(u_phase1)
     x1 = np.asarray(x1)
-    if start is None:
-        start = pulse_start(w) - QUIET_ROWS
+    first, last = pulse_rows(w)
+    start = first - QUIET_ROWS
     if start < 2:
-        raise ValueError(f"the pulse comes {start + QUIET_ROWS} periods into the record, too early to fit")
+        raise ValueError(f"the pulse comes {first} periods into the record, too early to fit")
+    ringing = np.arange(last + 3, len(x1))
+    if len(ringing) < MINIMUM_PERIODS:
+        raise ValueError(f"{len(ringing)} periods of ringing after the pulse, at least {MINIMUM_PERIODS} needed")
+    a1, a2, _ = _solve(np.column_stack([x1[ringing - 1], x1[ringing - 2], np.ones(len(ringing))]), x1[ringing])
+    n = np.arange(start, len(x1))
+    rest = x1[n] - a1 * x1[n - 1] - a2 * x1[n - 2]
+    b0, b1, b2, _ = _solve(np.column_stack([w[n], w[n - 1], w[n - 2], np.ones(len(n))]), rest)
+    return np.array([b0, b1, b2]), np.array([1.0, -a1, -a2])
+
+
+def joint_fit(u_phase1, u_phase2, x1, start):
+    """The earlier fit: poles and numerator in one regression from row start on.
+
+    Kept to show what the fit of the whole record read (design review D1).
+    """
+    w = np.asarray(u_phase2) + np.asarray(u_phase1)
+    x1 = np.asarray(x1)
+    if start < 2:
+        raise ValueError(f"row {start}: the fit needs two rows before its first")
     n = np.arange(start, len(x1))
     columns = np.column_stack([x1[n - 1], x1[n - 2], w[n], w[n - 1], w[n - 2], np.ones(len(n))])
-    if np.linalg.matrix_rank(columns) < columns.shape[1]:
-        raise ValueError("the record holds no pulse to fit")
-    solution = np.linalg.lstsq(columns, x1[n], rcond=None)[0]
-    a1, a2, b0, b1, b2, _ = solution
+    a1, a2, b0, b1, b2, _ = _solve(columns, x1[n])
     return np.array([b0, b1, b2]), np.array([1.0, -a1, -a2])
 
 

@@ -7,6 +7,7 @@ import argparse
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -34,9 +35,15 @@ BAR_DRAWS         = 25
 # Two-sided interval of a sample sigma
 CONFIDENCE = 0.95
 
-# The reset is released in the first periods, and with mismatch its offsets
-# settle through more than the loop's two poles, which the fit then absorbs.
-FIT_START = 10
+# The bench's fit takes its poles from the ringing after the pulse and its
+# numerator from two periods before the pulse on (design review D1). The
+# earlier fit took both in one regression of the whole record from its third
+# period, reset release and the offsets' settling included, and is shown
+# beside it for comparison.
+WHOLE_RECORD_START = 2
+
+# The specification's bands for each sample's f0 and Q, read from the lock
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "natif.limits.toml"
 
 FAST_CLOCK_MHZ = (1.98, 2.02)
 
@@ -98,8 +105,11 @@ def basis_line(log):
     for line in reversed(path.read_text(errors="replace").splitlines()):
         if line.startswith("Not a sign-off."):
             stated = line.split(";")[0].replace("Not a sign-off. ", "")
-            if stated.startswith("Schematic of") and "natif_int1" not in stated:
-                return f"extracted first integrator (natif_int1), {stated[0].lower()}{stated[1:]}"
+            # signoff says "Configured netlists" when every cell is simulated
+            # from the netlist that the configuration gives it, which in
+            # signoff/natif.toml is the extraction of the macro
+            if stated == "Configured netlists":
+                return "extracted macro (natif_filter)"
             return stated
     raise MeasurementError(f"{path}: no closing 'Not a sign-off' line, so the run's basis is unknown")
 
@@ -374,17 +384,45 @@ def sample_seed(folder):
 
 
 def sample_figures(folder):
-    """f0 and Q of the bench's own fit, then of the fit from FIT_START."""
+    """f0 and Q of the bench's fit, then of the fit of the whole record."""
     table = waveform.read_table(Path(folder) / "pulse.txt", ("time", "vin", "vout", "p1e", "p2e"))
     u_phase1, u_phase2, x1, fs = pulse_fit.sequences(table)
     figures = []
-    for start in (0, FIT_START):
-        try:
-            b, a = pulse_fit.fit(u_phase1[start:], u_phase2[start:], x1[start:])
+    try:
+        for b, a in (pulse_fit.fit(u_phase1, u_phase2, x1),
+                     pulse_fit.joint_fit(u_phase1, u_phase2, x1, WHOLE_RECORD_START)):
             figures += biquad.centre(b, a, fs)[:2]
-        except ValueError as error:
-            raise MeasurementError(f"{table.path}: {error}") from None
+    except ValueError as error:
+        raise MeasurementError(f"{table.path}: {error}") from None
     return tuple(figures)
+
+
+def spec_band(name, limits=LIMITS):
+    """(min, max) of one row of the specification's locked limits."""
+    path = Path(limits)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise MeasurementError(f"{path}: no [[spec]] table ({error})") from None
+    for row in rows:
+        if row.get("name") == name:
+            if not isinstance(row.get("min"), (int, float)) or not isinstance(row.get("max"), (int, float)):
+                raise MeasurementError(f"{path}: row {name} has no numeric min and max")
+            return float(row["min"]), float(row["max"])
+    raise MeasurementError(f"{path}: no row {name}")
+
+
+def outside_bands(rows, f0_band, q_band):
+    """Lines naming each sample whose bench-fit f0 (Hz) or Q lies outside its band."""
+    misses = []
+    for seed, f0, q, *_ in rows:
+        if not f0_band[0] <= f0 / 1e6 <= f0_band[1]:
+            misses.append(f"seed {seed}: f0 {f0 / 1e6:.5f} MHz outside {f0_band[0]} to {f0_band[1]} MHz")
+        if not q_band[0] <= q <= q_band[1]:
+            misses.append(f"seed {seed}: Q {q:.4f} outside {q_band[0]} to {q_band[1]}")
+    return misses
 
 
 def command_mismatch(arguments):
@@ -416,36 +454,46 @@ def command_mismatch(arguments):
     lines = [f"Transistor pulse bench with kit mismatch, {arguments.run}",
              f"Basis: {basis}; every cap_mim_m3_1 unit and every transistor drawn by the kit "
              "(tt_mm, mc_mm_switch = 1), one seed a sample",
-             f"f0 and Q of the bench's fit from the first period, and of the same fit from period {FIT_START}",
-             "", f"{'seed':>6} {'f0_mhz':>9} {'q':>7} {'f0_mhz_' + str(FIT_START):>10} {'q_' + str(FIT_START):>7}"]
+             "f0 and Q of the bench's fit (poles from the ringing after the pulse, numerator from two periods "
+             f"before it), and of the earlier fit of the whole record in one regression from period {WHOLE_RECORD_START}",
+             "", f"{'seed':>6} {'f0_mhz':>9} {'q':>7} {'f0_whole':>10} {'q_whole':>7}"]
     lines += [f"{seed:6d} {f0 / 1e6:9.5f} {q:7.4f} {f0_late / 1e6:10.5f} {q_late:7.4f}"
               for seed, f0, q, f0_late, q_late in rows]
     if nominal:
         lines.append(f"{'none':>6} {nominal[0] / 1e6:9.5f} {nominal[1]:7.4f} {nominal[2] / 1e6:10.5f} "
                      f"{nominal[3]:7.4f}  (plain {record['corner']} run, no mismatch)")
     lines += [f"FAILED: {failure}" for failure in failures]
+    f0_band, q_band = spec_band("f0"), spec_band("q")
+    misses = outside_bands(rows, f0_band, q_band)
+    lines.append("")
+    lines.append(f"Bands of the specification: f0 {f0_band[0]} to {f0_band[1]} MHz, Q {q_band[0]} to {q_band[1]}, "
+                 "judged on the bench's fit")
+    lines += [f"OUTSIDE: {miss}" for miss in misses]
+    if rows and not misses:
+        lines.append(f"Every one of the {len(rows)} samples lies inside both bands.")
     lines.append("")
     if len(rows) >= 3:
         lines.append(f"Sigma over the mean of {len(rows)} samples, with its 95% interval from chi-square, against "
                      f"{len(model_f0)} unit draws of the model at {record['corner']} (capacitors only, seed "
                      f"{model_run.SEED}) at two unit sigmas")
-        lines.append(f"{'figure':<6} {'from':>4} {'mean':>9} {'samples_pct':>11} {'interval_pct':>15} "
+        lines.append(f"{'figure':<6} {'fit':>5} {'mean':>9} {'samples_pct':>11} {'interval_pct':>15} "
                      f"{'unit_sigma':>10} {'model_pct':>9} {'verdict':>12}")
-        columns = (("f0", 1, 0, 1e-6), ("f0", 3, FIT_START, 1e-6), ("q", 2, 0, 1.0), ("q", 4, FIT_START, 1.0))
-        for name, column, start, scale in columns:
+        columns = (("f0", 1, "pulse", 1e-6), ("f0", 3, "whole", 1e-6), ("q", 2, "pulse", 1.0), ("q", 4, "whole", 1.0))
+        for name, column, fit_name, scale in columns:
             values = [row[column] for row in rows]
             for unit_sigma, sigma in models:
                 relative, (low, high), inside = compare_sigma(values, sigma[name])
                 verdict = "consistent" if inside else "inconsistent"
-                lines.append(f"{name:<6} {start:4d} {np.mean(values) * scale:9.5f} {100 * relative:11.4f} "
+                lines.append(f"{name:<6} {fit_name:>5} {np.mean(values) * scale:9.5f} {100 * relative:11.4f} "
                              f"{100 * low:7.4f}-{100 * high:<7.4f} {100 * unit_sigma:9.3f}% "
                              f"{100 * sigma[name]:9.4f} {verdict:>12}")
         lines.append(f"The sigma of {len(rows)} samples is known to within {100 / math.sqrt(2 * (len(rows) - 1)):.0f}% "
                      "(one standard error).")
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     print(Path(arguments.out).read_text(), end="")
-    if failures or len(rows) < 3:
-        raise MeasurementError(f"{len(failures)} samples failed and {len(rows)} were read, recorded in {arguments.out}")
+    if failures or misses or len(rows) < 3:
+        raise MeasurementError(f"{len(failures)} samples failed, {len(rows)} were read and {len(misses)} figures "
+                               f"lie outside their bands, recorded in {arguments.out}")
 
 
 # ------------------------------------------------------------------------------

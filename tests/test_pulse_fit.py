@@ -134,8 +134,40 @@ def test_start_up_ignored(tmp_path):
 def test_start_up_moves_a_whole_record_fit(tmp_path):
     table = waveform.read_table(pulse_record(tmp_path, start_up=True), ("vin", "vout", "p1e", "p2e"))
     u_phase1, u_phase2, x1, fs = pulse_fit.sequences(table)
-    f0, q, _ = biquad.centre(*pulse_fit.fit(u_phase1, u_phase2, x1, start=2), fs)
+    f0, q, _ = biquad.centre(*pulse_fit.joint_fit(u_phase1, u_phase2, x1, 2), fs)
     assert abs(f0 / 1.0010e6 - 1) > 1e-3 or abs(q / 4.979 - 1) > 1e-3
+
+
+def pulse_sequences(first, phases, weight1=1.0, count=PERIODS):
+    """u[n-1/2], u[n] and x1 of the equations for a pulse on the samples given,
+    with each phase-1 sample's charge scaled by weight1."""
+    u_phase1 = np.zeros(count)
+    u_phase2 = np.zeros(count)
+    for offset, phase in phases:
+        (u_phase1 if phase == 1 else u_phase2)[first + offset] = HEIGHT
+    x1, _ = biquad.integrate(weight1 * u_phase1, u_phase2)
+    return u_phase1, u_phase2, x1 + OFFSET
+
+
+def test_poles_hold_with_unequal_phase_charges():
+    # A phase-1 sample that carries 1% more charge than a phase-2 sample, with
+    # the pulse on phase 2 of one period and phase 1 of the next, or on both
+    # phases of one period: the poles stay those of the equations, which the
+    # earlier joint fit misses by more than 0.1% in Q on the first.
+    f0, q, _ = biquad.centre(*biquad.coefficients())
+    for phases in (((0, 2), (1, 1)), ((0, 1), (0, 2))):
+        u_phase1, u_phase2, x1 = pulse_sequences(SETTLING, phases, weight1=1.01)
+        fitted_f0, fitted_q, _ = biquad.centre(*pulse_fit.fit(u_phase1, u_phase2, x1))
+        assert fitted_f0 == pytest.approx(f0, rel=1e-6) and fitted_q == pytest.approx(q, rel=1e-6)
+    u_phase1, u_phase2, x1 = pulse_sequences(SETTLING, ((0, 2), (1, 1)), weight1=1.01)
+    _, joint_q, _ = biquad.centre(*pulse_fit.joint_fit(u_phase1, u_phase2, x1, SETTLING - 2))
+    assert abs(joint_q / q - 1) > 1e-3
+
+
+def test_pulse_too_late_for_its_ringing():
+    u_phase1, u_phase2, x1 = pulse_sequences(PERIODS - 10, ((0, 1), (0, 2)))
+    with pytest.raises(ValueError, match="periods of ringing"):
+        pulse_fit.fit(u_phase1, u_phase2, x1)
 
 
 def test_pulse_at_record_start(tmp_path):

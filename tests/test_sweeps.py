@@ -15,7 +15,7 @@ from conftest import assert_fails, run_script
 from test_pulse_fit import pulse_record
 from waveform import MeasurementError
 
-LOG_LINE = "Not a sign-off. Schematic of natif_array2, natif_ota; runs in build/x/spec"
+LOG_LINE = "Not a sign-off. Configured netlists; runs in build/x/spec"
 
 def icarus():
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
@@ -58,7 +58,7 @@ def test_sweep_of_ideal_parameters_matches_biquad(tmp_path):
                         "--runs", tmp_path / "runs", "--corners", "tt")
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert text.startswith("Tone response") and "test run" in text and "extracted first integrator (natif_int1), schematic of natif_array2" in text
+    assert text.startswith("Tone response") and "test run" in text and "transistor fit of the pulse bench, extracted macro (natif_filter);" in text
     rows = np.array([[float(word) for word in line.split()] for line in text.splitlines()
                      if line[:1] == " " and line.split()[0][0].isdigit()])
     assert len(rows) == sweeps.SWEEP_STEPS
@@ -164,6 +164,41 @@ def test_sample_fits_of_the_equations(tmp_path):
     assert figures[0] == pytest.approx(f0, rel=1e-4) and figures[2] == pytest.approx(f0, rel=1e-4)
     assert figures[1] == pytest.approx(q, rel=1e-3) and figures[3] == pytest.approx(q, rel=1e-3)
 
+
+def test_sample_fit_leaves_out_the_start_up(tmp_path):
+    pulse_record(tmp_path, start_up=True)
+    f0, q, _ = biquad.centre(*biquad.coefficients())
+    bench_f0, bench_q, whole_f0, whole_q = sweeps.sample_figures(tmp_path)
+    assert bench_f0 == pytest.approx(f0, rel=1e-4) and bench_q == pytest.approx(q, rel=1e-4)
+    assert abs(whole_q / q - 1) > 0.05
+
+
+def test_spec_band_reads_the_lock(tmp_path):
+    assert sweeps.spec_band("f0") == (0.99, 1.01)
+    assert sweeps.spec_band("q") == (4.5, 5.5)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "q"\nmin = 4.5\n')
+    with pytest.raises(MeasurementError, match="no numeric min and max"):
+        sweeps.spec_band("q", limits)
+    with pytest.raises(MeasurementError, match="no row f0"):
+        sweeps.spec_band("f0", limits)
+    limits.write_text('[[spec]\nname = "q"')
+    with pytest.raises(MeasurementError, match="no \\[\\[spec\\]\\] table"):
+        sweeps.spec_band("q", limits)
+    with pytest.raises(MeasurementError, match="file not found"):
+        sweeps.spec_band("q", tmp_path / "none.toml")
+
+
+def test_samples_outside_the_bands_are_named_in_both_orders():
+    inside = (1, 1.000e6, 5.0, 1.0e6, 5.0)
+    low_f0 = (2, 0.985e6, 5.0, 1.0e6, 5.0)
+    high_q = (3, 1.000e6, 5.6, 1.0e6, 5.0)
+    for rows in ([inside, low_f0, high_q], [high_q, low_f0, inside]):
+        misses = sweeps.outside_bands(rows, (0.99, 1.01), (4.5, 5.5))
+        assert sorted(misses) == ["seed 2: f0 0.98500 MHz outside 0.99 to 1.01 MHz",
+                                  "seed 3: Q 5.6000 outside 4.5 to 5.5"]
+    assert sweeps.outside_bands([inside], (0.99, 1.01), (4.5, 5.5)) == []
+
 # ------------------------------------------------------------------------------
 # Missing and garbled inputs
 # ------------------------------------------------------------------------------
@@ -206,3 +241,11 @@ def test_plots_reject_a_garbled_table(tmp_path):
     result = run_script("plots.py", "--sweep", path, "--out", tmp_path)
     assert_fails(result, "[tt]", "no table")
 
+
+
+def test_basis_names_a_schematic_stand_in(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text("Not a sign-off. Schematic of natif_ota; runs in build/x/spec\n")
+    assert sweeps.basis_line(path) == "Schematic of natif_ota"
+    path.write_text("Not a sign-off. Configured netlists; runs in build/x/spec\n")
+    assert sweeps.basis_line(path) == "extracted macro (natif_filter)"

@@ -17,6 +17,12 @@ vp1  p1   0 0
 
 xbias iref p1 vbp vbpc vbnc vbn vbref vicm vocm por vddb vss natif_bias
 
+* The counter's flip-flops have no history at the operating point and can rest
+* at their metastable point, where the por driver alone draws about 20 uA. The
+* last one's output is set low, with por high as at power-up. The extracted
+* cell names its nets as the schematic does.
+.nodeset v(xbias.q3)=0
+
 * ==============================================================================
 * Runs
 * ==============================================================================
@@ -37,13 +43,10 @@ foreach supply 1.62 1.8 1.98
   alterparam vrun = $supply
   reset
 
-  * plain operating point
-  * The counter's latches have no history here and can rest at their
-  * metastable point, where the por driver alone draws about 20 uA, so its
-  * current is left out.
+  * plain operating point, with the counter held by the nodeset above
   op
   let vocm_op_v = v(vocm)
-  let ibias_op = i(vmb) - abs(@m.xbias.xmpp.msky130_fd_pr__pfet_01v8[id])
+  let ibias_op = i(vmb)
   let ibias_op_ua = ibias_op*1e6
   echo vocm_op_v = $&vocm_op_v at $supply V
   echo ibias_op_ua = $&ibias_op_ua at $supply V

@@ -77,17 +77,17 @@ python3 scripts/model_run.py pulse build/model
 python3 scripts/model_run.py montecarlo build/model
 ```
 
-`make signoff` runs the filter's sign-off (`signoff/natif.toml`), which `.ci/run` runs beside the sign-offs of the drawn first integrator and of the macro after the tests. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`.
+`make signoff` runs the filter's sign-off (`signoff/natif.toml`), which `.ci/run` runs beside the sign-offs of the drawn first integrator and of the macro after the tests. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`. The block decks of `make blocks` and `make crossings` simulate the drawn leaves as `make extracted` has signoff extract them (`signoff extract`, flat, with the schematic's port order and net names under `build/extracted/`), and the integrators as `make layout` extracts them.
 
 The long sweeps record their tables under `doc/`, a failed corner or sample included, and `make plots` draws the typical curves from them with `scripts/plots.py`. The times were taken on an eight-core machine shared with other runs, each target limited to the cores given.
 
 | Target | Runs | Record | Cores | Time |
 |---|---|---|---|---|
-| `make sweep` | model bench at tt, ss_hot, ss_cold and ff_cold, then the model's tone response beside the transistor fit and the ideal H(z) | `doc/model_sweep.txt` | 3 | 6.8 min |
-| `make montecarlo` | 10,000 unit draws of the model with the tt parameters of `make sweep` | `doc/montecarlo.txt` | 1 | 1 min |
-| `make mismatch-transistors` | pulse bench at tt with 20 kit mismatch samples, against the model's sigma | `doc/mismatch_transistors.txt` | 3 | 25 min |
+| `make sweep` | model bench at tt, ss_hot, ss_cold and ff_cold, then the model's tone response beside the transistor fit and the ideal H(z) | `doc/model_sweep.txt` | 3 | 14.5 min |
+| `make montecarlo` | 10,000 unit draws of the model with the tt parameters of `make sweep` | `doc/montecarlo.txt` | 1 | 34 s |
+| `make mismatch-transistors` | pulse bench at tt with 20 kit mismatch samples, each against the specification's f0 and Q bands and all against the model's sigma | `doc/mismatch_transistors.txt` | 3 | 20 min |
 | `make fast-clock-model` | model bench at ss_hot and ss_cold with a 20.48 MHz clock | `doc/fast_clock.txt` | 2 | 3.3 min |
-| `make plots` | thd bench at tt if it has not run, then every plot | `doc/*_tt.png`, `doc/montecarlo_f0.png` | 1 | 6.2 min with the thd run, 4 s without |
+| `make plots` | thd bench at tt if it has not run, then every plot | `doc/*_tt.png`, `doc/montecarlo_f0.png` | 1 | about 7 min with the thd run, 7 s without |
 
 ## 3. Layout
 
