@@ -371,8 +371,8 @@ natif_clkgen makes the non-overlap of 1 to 3 ns and the early phases from
 it. At 20.48 MHz the centre moves to 2.00 MHz with the same capacitors
 (1.9911 MHz at worst, section 4), but the integrating window falls to about
 21 ns and the OTAs no longer settle to 0.1% in every phase at ss (``make
-fast-clock``, settle bench at ss_hot and ss_cold, schematic, recorded run R10
-of the design review).
+fast-clock``, settle bench at ss_hot and ss_cold, extracted macro, recorded
+run R10 of the design review).
 
 The reference current sets every bias current and vocm, which is iref
 through a res_high_po resistor. vocm therefore follows the resistor corner

@@ -1034,6 +1034,14 @@ bench's f0 and q rows at the fast clock too, whose limits hold at
 aside, and the script fails a corner whose run printed no figures or left
 no model.json.
 
+The table above was made on the extracted first integrator. Run again on
+the extracted macro with the fit of note 4.2, the transistors read
+1.99103 MHz (ss_hot) and 1.99386 MHz (ss_cold) and the model 1.99257 and
+1.99349 MHz, +0.077% and -0.018% from them, against +0.05% to +0.08% at
+10.24 MHz. The transistors' Q reads 5.061 at ss_hot
+against the model's 4.974, where the first OTA does not settle in the
+halved window.
+
 7.11 Runs of the sweeps
 -----------------------
 

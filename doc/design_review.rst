@@ -318,10 +318,12 @@ recorded here.
      - Result
    * - R2
      - ``make pulse-shift`` (tt)
-     - Gain at centre 0.29560 dB with the pulse in mid-phase 2 and
-       0.29568 dB with it moved by T/2 into mid-phase 1, a difference of
-       0.0001 dB against the 0.02 dB allowed. f0 1.0004 MHz and Q 4.967 in
-       both.
+     - Gain at centre 0.30313 dB with the pulse in mid-phase 2 and
+       0.30554 dB with it moved by T/2 into mid-phase 1, a difference of
+       0.0024 dB against the 0.02 dB allowed. f0 0.99797 MHz in both, Q
+       4.9668 and 4.9687. The first run on the macro, with the poles and
+       numerator fitted in one regression, read 0.032 dB apart (design
+       note 4.2).
    * - R5
      - ``make switch-sweep`` (ss_cold, ff_cold)
      - Time constant at 0.85 V and ss_cold: 1.73 ns for CB, 1.40 ns for CA,
@@ -331,12 +333,14 @@ recorded here.
        0.1 ns. Values in ``doc/switch_ron.txt``.
    * - R10
      - ``make fast-clock`` (ss_hot, ss_cold, 20.48 MHz)
-     - f0 1.9983 MHz at ss_hot and 1.9979 MHz at ss_cold, inside the
-       stretch row. The integrating window falls to 21.2 ns, and the settle
-       bench at that clock reads margins of -4.8 to 8.2 ns at ss_hot and
-       -5.4 to -1.2 ns at ss_cold, so at 20.48 MHz the OTAs do not settle
+     - f0 1.9910 MHz at ss_hot and 1.9939 MHz at ss_cold, inside the
+       stretch row. The integrating window falls to 21.1 ns, and the settle
+       bench at that clock reads margins of -7.6 to 5.0 ns at ss_hot and
+       -7.2 to -2.5 ns at ss_cold, so at 20.48 MHz the OTAs do not settle
        to 0.1% in every phase. The settle bench's stimulus is laid out for
-       10.24 MHz, so these margins are indicative only.
+       10.24 MHz, so these margins are indicative only. signoff also
+       judges the rows whose limits hold at 10.24 MHz, and reads them as
+       missed at this clock.
    * - D5
      - ``make crossings`` (ss_cold_hv, ff_hot_lv, ss_cold_rclow,
        ff_cold_rchigh): block decks on the drawn leaves, filter benches on
@@ -375,7 +379,9 @@ recorded here.
        samples outside the f0 band and five outside the Q band. Design note
        7.14, figures in ``doc/mismatch_transistors.txt``.
    * - L2
-     - ``signoff sim benches/crossings.toml thd --corner ss_cold_rclow``,
-       extracted first integrator
-     - With vocm at 0.47 V the outputs reach 0.22 V, and THD is -74.6 dBc
-       with a floor of -92.8 dBc, against -94.6 dBc at tt.
+     - ``signoff sim benches/crossings.toml thd --corner ss_cold_rclow
+       --samples 0``
+     - With vocm at 0.47 V and 0.494 Vpp at the output, THD is -74.9 dBc
+       with a floor of -106.6 dBc, against -85.9 dBc at tt (the thd run of
+       ``make plots``). The record on the extracted first integrator read
+       -74.6 dBc.

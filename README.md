@@ -83,10 +83,10 @@ The long sweeps record their tables under `doc/`, a failed corner or sample incl
 
 | Target | Runs | Record | Cores | Time |
 |---|---|---|---|---|
-| `make sweep` | model bench at tt, ss_hot, ss_cold and ff_cold, then the model's tone response beside the transistor fit and the ideal H(z) | `doc/model_sweep.txt` | 3 | 14.5 min |
+| `make sweep` | model bench at tt, ss_hot, ss_cold and ff_cold, then the model's tone response beside the transistor fit and the ideal H(z) | `doc/model_sweep.txt` | 3 | 10.3 min |
 | `make montecarlo` | 10,000 unit draws of the model with the tt parameters of `make sweep` | `doc/montecarlo.txt` | 1 | 34 s |
-| `make mismatch-transistors` | pulse bench at tt with 20 kit mismatch samples, each against the specification's f0 and Q bands and all against the model's sigma | `doc/mismatch_transistors.txt` | 3 | 20 min |
-| `make fast-clock-model` | model bench at ss_hot and ss_cold with a 20.48 MHz clock | `doc/fast_clock.txt` | 2 | 3.3 min |
+| `make mismatch-transistors` | pulse bench at tt with 20 kit mismatch samples, each against the specification's f0 and Q bands and all against the model's sigma | `doc/mismatch_transistors.txt` | 3 | 25 min |
+| `make fast-clock-model` | model bench at ss_hot and ss_cold with a 20.48 MHz clock | `doc/fast_clock.txt` | 2 | 7.7 min |
 | `make plots` | thd bench at tt if it has not run, then every plot | `doc/*_tt.png`, `doc/montecarlo_f0.png` | 1 | about 7 min with the thd run, 7 s without |
 
 ## 3. Layout
