@@ -127,7 +127,7 @@ low).
 
 The characteristics below hold over the operating conditions of section 3.
 Each figure is the worst over the four sign-off corners, from the CI run
-(``.ci/run`` on a clean clone of commit 021dd11, ``signoff run`` on
+(``.ci/run`` on a clean clone of commit e9bd0e2, ``signoff run`` on
 ``signoff/natif.toml``, ``signoff/natif_filter.toml`` and
 ``signoff/natif_int1.toml``). The basis "extracted" is the filter with the
 capacitance extracted from the drawn macro, and "extracted, open" its open
@@ -165,14 +165,14 @@ capacitor-ratio spread to the transistor fit, or compares the model with it.
    * - Q with 3-sigma capacitor-ratio mismatch
      - q
      - 4.5 to 5.5
-     - 4.908 to 4.981
-     - ff_cold, tt
+     - 4.929 to 5.001
+     - ss_hot, tt
      - extracted and model
    * - Gain at centre
      - gain
      - -1 to +1 dB
-     - +0.27 dB
-     - ss_hot
+     - +0.30 dB
+     - tt
      - extracted
    * - THD, 1.024 MHz at 0.5 Vpp differential
      - thd
@@ -231,8 +231,8 @@ capacitor-ratio spread to the transistor fit, or compares the model with it.
    * - Model against transistors on centre frequency
      - model_agreement
      - at most 0.5%
-     - 0.079%
-     - ss_cold
+     - 0.080%
+     - ff_cold
      - extracted and model
    * - Centre frequency at a 20.48 MHz clock (stretch)
      - f0_fast_clock
@@ -256,6 +256,15 @@ filter it lies at 0.598 V at tt and spreads from 0.526 V (ff_cold) to
 0.655 V (ss_hot) over the sign-off corners (loop bench of the CI run,
 extracted), against a goal of 0.60 V within 30 mV, and stands in the
 pending list.
+
+With the kit's transistor and capacitor mismatch, 20 samples at tt all lie
+inside the f0 and Q bands: f0 0.99777 to 0.99870 MHz and Q 4.956 to 4.971,
+3-sigma spreads of 0.086% and 0.225% (``make mismatch-transistors``,
+extracted macro, ``doc/mismatch_transistors.txt``). At the crossing corners
+(slow and cold at 1.98 V, fast and hot at 1.62 V, and the passives against
+the transistors) f0 lies between 0.99701 and 0.99865 MHz and every
+sign-off row that the pulse, loop and startup benches judge is met (``make
+crossings``, extracted macro, ``doc/crossings.txt``).
 
 5. Typical curves
 =================

@@ -580,6 +580,13 @@ window from the clocks of its own pulse run on the macro, the CA slip is
 aimed at the typical corner's function row instead of every corner, and
 ``.ci/run`` starts the three configurations side by side.
 
+The CI run of commit e9bd0e2 on a clean clone, with these changes and the
+fit of note 4.2, took 27.2 minutes on eight cores, all three
+configurations ending in SIGNOFF PASS. natif.toml's rows took 1273 s and
+its two fault runs 327 s, while natif_int1.toml and natif_filter.toml ended
+within its first 20 minutes. The model bench at ss_hot took about 560 s of
+it, with up to eight runs sharing the cores.
+
 3.23 Held-network transient stalls on the macro's open view
 ------------------------------------------------------------
 

@@ -19,15 +19,15 @@ NATIF is a fully differential switched-capacitor bandpass biquad for the low-IF 
 
 ## 1. Results
 
-The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone of commit 021dd11, which runs `signoff run` on `signoff/natif_int1.toml`, `signoff/natif_filter.toml` and `signoff/natif.toml`. Every bench simulates the capacitance extracted from the drawn macro, which the basis column calls "extracted". The loop and noise benches use its extracted open view, and the rows marked "extracted and model" add the model's 3-sigma capacitor-ratio spread to the transistor fit or compare the model with it.
+The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures below are the worst over the corners tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C). They come from `.ci/run` on a clean clone of commit e9bd0e2, which runs `signoff run` on `signoff/natif_int1.toml`, `signoff/natif_filter.toml` and `signoff/natif.toml`. Every bench simulates the capacitance extracted from the drawn macro, which the basis column calls "extracted". The loop and noise benches use its extracted open view, and the rows marked "extracted and model" add the model's 3-sigma capacitor-ratio spread to the transistor fit or compare the model with it.
 
 | Row | Limit | Worst | Basis |
 |---|---|---|---|
 | function_tt: centre frequency at tt | 0.99 to 1.01 MHz | 0.9980 MHz | extracted |
 | function: centre frequency | 0.99 to 1.01 MHz | 0.9977 MHz (ff_cold) | extracted |
 | f0: centre frequency with 3-sigma capacitor mismatch | 0.99 to 1.01 MHz | 0.9950 MHz (ff_cold), 1.0007 MHz at most | extracted and model |
-| q: Q with 3-sigma capacitor mismatch | 4.5 to 5.5 | 4.908 (ff_cold), 4.981 at most | extracted and model |
-| gain: gain at centre | -1 to +1 dB | +0.27 dB (ss_hot) | extracted |
+| q: Q with 3-sigma capacitor mismatch | 4.5 to 5.5 | 4.929 (ss_hot), 5.001 at most | extracted and model |
+| gain: gain at centre | -1 to +1 dB | +0.30 dB (tt) | extracted |
 | thd: 1.024 MHz at 0.5 Vpp | at most -50 dBc | -83.5 dBc (ff_cold) | extracted |
 | thd_mismatch: five mismatch samples at tt | at most -50 dBc | -79.5 dBc (sample 5) | extracted |
 | pm: OTA phase margin, four networks | at least 60 deg | 81.7 deg (ff_cold) | extracted |
@@ -36,15 +36,15 @@ The datasheet, `doc/datasheet.rst`, describes the filter as built. The figures b
 | cm_startup: common-mode settling after power-up | at most 5 cycles | 3.8 cycles (ss_cold) | extracted |
 | noise: output noise 0 to 5.12 MHz (estimate) | at most 500 uVrms | 306 uVrms (ss_hot) | extracted |
 | idd: supply current at tt | at most 2.4 mA | 1.80 mA | extracted |
-| model_agreement: model against transistors on f0 | at most 0.5% | 0.079% (ss_cold) | extracted and model |
+| model_agreement: model against transistors on f0 | at most 0.5% | 0.080% (ff_cold) | extracted and model |
 | int1_settling: first integrator with its drawn neighbours (signoff/natif_int1.toml) | at least 0 ns | 2.96 ns (ss_hot) | extracted |
 | filter_function: centre frequency of the macro (signoff/natif_filter.toml) | 0.99 to 1.01 MHz | 0.9977 MHz (ff_cold) | extracted |
 | f0_fast_clock (stretch): f0 at 20.48 MHz | 1.98 to 2.02 MHz | 1.9911 MHz (ss_hot) | extracted |
 | thd_stretch (stretch) | at most -60 dBc | -83.5 dBc (ff_cold) | extracted |
 
-In that run all three sign-offs end in SIGNOFF PASS. `signoff/natif_filter.toml` passes DRC, LVS, the LEF check, its function row and its layout fault (x1 wired to the second integrator's inputs with its sides exchanged, caught by LVS), and `signoff/natif_int1.toml` passes with its own layout fault. Both planted circuit faults are caught, a CA unit slip by the function_tt row and a CD unit slip by the q row of the model bench. The model lies 0.053% (tt) to 0.079% (ss_cold) from the transistors, of which the extracted wiring between the capacitor plates accounts for about 0.2%. Rows not yet met and parts not yet built are listed with their reasons in `signoff/pending`, which CI prints: vocm, the output common-mode reference, spreads from 0.526 V (ff_cold) to 0.655 V (ss_hot) in the filter against a goal of 0.60 V within 30 mV after three recorded attempts, and the fourth-order cascade is still to be built.
+In that run all three sign-offs end in SIGNOFF PASS. `signoff/natif_filter.toml` passes DRC, LVS, the LEF check, its function row and its layout fault (x1 wired to the second integrator's inputs with its sides exchanged, caught by LVS), and `signoff/natif_int1.toml` passes with its own layout fault. Both planted circuit faults are caught, a CA unit slip by the function_tt row and a CD unit slip by the q row of the model bench. The model lies 0.054% (tt) to 0.080% (ff_cold) from the transistors on f0, of which the extracted wiring between the capacitor plates accounts for about 0.2%. Outside CI, 20 samples of the kit's transistor and capacitor mismatch at tt all lie inside the f0 and Q bands, f0 0.99777 to 0.99870 MHz and Q 4.956 to 4.971 (`make mismatch-transistors`, extracted macro, `doc/mismatch_transistors.txt`). Rows not yet met and parts not yet built are listed with their reasons in `signoff/pending`, which CI prints: vocm, the output common-mode reference, spreads from 0.526 V (ff_cold) to 0.655 V (ss_hot) in the filter against a goal of 0.60 V within 30 mV after three recorded attempts, and the fourth-order cascade is still to be built.
 
-That CI run took 45.9 minutes with the three configurations one after the other, against the aim of 30. The model bench then also ran the clock block deck and the CA slip ran the function row at every corner. Both were changed after that run, and the configurations now run side by side (section 4).
+That CI run took 27.2 minutes on eight cores, with the three configurations side by side, against the aim of 30 (design note 3.22). The pulse fit takes its poles from the ringing after the pulse (design note 4.2), and the transistor mismatch samples, the crossings and the other recorded runs were made again with it (`doc/design_review.rst`, section 4).
 
 ### 1.1 Typical curves
 
@@ -77,7 +77,7 @@ python3 scripts/model_run.py pulse build/model
 python3 scripts/model_run.py montecarlo build/model
 ```
 
-`make signoff` runs the filter's sign-off (`signoff/natif.toml`), which `.ci/run` runs beside the sign-offs of the drawn first integrator and of the macro after the tests. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`. The block decks of `make blocks` and `make crossings` simulate the drawn leaves as `make extracted` has signoff extract them (`signoff extract`, flat, with the schematic's port order and net names under `build/extracted/`), and the integrators as `make layout` extracts them.
+`make signoff` runs the filter's sign-off (`signoff/natif.toml`), which `.ci/run` runs beside the sign-offs of the drawn first integrator and of the macro after the tests. The runs outside CI are `make blocks` (each leaf cell's own deck at the four corners), `make crossings` (the block decks and the filter's pulse, loop and startup benches at the crossing corners, recorded in `doc/crossings.txt`), `make switch-sweep` (switch time constants, recorded in `doc/switch_ron.txt`), `make pulse-shift`, `make fast-clock` and `make layout-png`. The block decks of `make blocks` and `make crossings` simulate the drawn leaves as `make extracted` has signoff extract them (`signoff extract`, flat, with the schematic's port order and net names under `build/extracted/`), with each device's parallel fingers merged by `scripts/merge_fingers.py` into `build/blockcells/`, and the integrators as `make layout` extracts them.
 
 The long sweeps record their tables under `doc/`, a failed corner or sample included, and `make plots` draws the typical curves from them with `scripts/plots.py`. The times were taken on an eight-core machine shared with other runs, each target limited to the cores given.
 
@@ -102,7 +102,7 @@ The whole biquad is one drawn macro, natif_filter, of 776.2 x 363.6 um. Each blo
 
 The procedures that the arrays and integrators share are in `layout/draw.tcl`. `layout/extract.tcl` extracts flat copies of natif_int1, natif_int2 and natif_filter, and the open view, with the fingers of each device merged, which runs three times faster in ngspice than one instance a finger. signoff matches each netlist to its schematic before it simulates it. `xschem/natif_filter.sym` places the macro in a schematic, with the pins of `spice/natif_filter.spice`.
 
-The sizes, areas and extracted wiring capacitance below come from the CI run of `signoff/natif_filter.toml` on commit 021dd11, which reports zero DRC errors in KLayout and Magic and an LVS match for every cell.
+The sizes, areas and extracted wiring capacitance below come from the CI run of `signoff/natif_filter.toml` on commit e9bd0e2, which reports zero DRC errors in KLayout and Magic and an LVS match for every cell.
 
 | Cell | Size | Area | Extracted wiring capacitance |
 |---|---|---|---|
@@ -126,16 +126,16 @@ Each bench is a plain ngspice deck under `benches/`, and the Python scripts unde
 
 | Bench | Deck and script | Figures | Run time |
 |---|---|---|---|
-| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 221 s |
-| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 443 s |
-| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 295 s |
-| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), the supply at the last reset release, summing-node common mode and lowest tail voltage | 468 s |
-| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 76 s |
-| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 93 s |
-| model | `scripts/model_bench.py` with `scripts/netlist_caps.py`, the ota_loop and ota_settle block decks, `benches/pulse.sp`, `benches/static.sp` and `model/natif_model.sv` | a0_db and a0_filter_db of each OTA, settle_error and window_ns, f0 and Q of the transistor fit and of the model, their spreads, f0_mhz and q with the spread, model_error_pct, model_error_units_pct, wiring_shift_pct | 587 s (with the clock block deck) |
-| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn first integrator with the drawn second integrator, clock generator and bias around it | 135 s |
+| pulse | `benches/pulse.sp`, `scripts/pulse_fit.py` | f0_fit_mhz, q_fit, gain_db, idd_ma | 323 s |
+| thd | `benches/thd.sp`, `scripts/thd.py` | thd_dbc, thd_floor_dbc, vout_vpp, the fitted ringing | 316 s |
+| settle | `benches/settle.sp`, `scripts/settle_margin.py` | window_ns, tsettle_ns and margin_ns for x1 and x2, step and phase-1 hold of each | 195 s |
+| startup | `benches/startup.sp`, `scripts/startup_counts.sh` | cm_settle_cycles for each power-up (four at 1.62 V, three elsewhere), the supply at the last reset release, summing-node common mode and lowest tail voltage | 300 s |
+| loop | `benches/static.sp` with `benches/network.spice` | pm_deg, cm_pm_deg, loop_gain_db and ota_gain_db for each OTA in each phase | 54 s |
+| noise | `benches/static.sp`, `scripts/noise_estimate.py` | ktc_uvrms, ota_uvrms, noise_uvrms (an estimate) | 73 s |
+| model | `scripts/model_bench.py` with `scripts/netlist_caps.py`, the ota_loop and ota_settle block decks, `benches/pulse.sp`, `benches/static.sp` and `model/natif_model.sv` | a0_db and a0_filter_db of each OTA, settle_error and window_ns, f0 and Q of the transistor fit and of the model, their spreads, f0_mhz and q with the spread, model_error_pct, model_error_units_pct, wiring_shift_pct | about 560 s |
+| int1 | `benches/int1.sp`, `scripts/settle_margin.py` (in `signoff/natif_int1.toml`) | window_ns, tsettle_ns, margin_ns of the drawn first integrator with the drawn second integrator, clock generator and bias around it | 192 s |
 
-The pulse fit takes the record from two periods before the pulse to its end, so the release of the reset and the settling of the offsets take no part in it. The fit's tests put a 24 mV reset step and a slow offset ahead of the pulse, which move f0 and Q by less than 0.01%.
+The pulse fit takes the poles from the ringing after the pulse alone, and the numerator, with the poles held, from two periods before the pulse to the end of the record, so the release of the reset and the settling of the offsets take no part in it, and a small difference between the charge of a phase-1 and a phase-2 sample does not move the poles (design note 4.2). The fit's tests put a 24 mV reset step and a slow offset ahead of the pulse, which move f0 and Q by less than 0.01%, and give a phase-1 sample 1% more charge, which leaves the poles within 1e-6.
 
 The model bench reads every branch capacitor of both sides from the extracted macro by its connections (`scripts/netlist_caps.py`), so a unit slip in a drawn array reaches the model. To each branch it adds the extracted capacitance between its plate nets, counts the wiring of a top-plate bus or summing node to the other side's plates and outputs against that branch, and gives the capacitance of each summing node to ground to the model's finite-gain term. It runs the pulse deck on the macro, whose clocks give the integrating window, and the OTA's block decks at the same corner for its DC gain and its settling error, with the bias, vicm and vocm from natif_bias. It runs the loop deck on the macro's open view and fails where an OTA's block gain and its gain in the filter differ by more than 1 dB. It then drives the model with the same input samples, once with the wiring and once with the units alone, and draws every unit 1000 times (seed 7) with the sigma of the kit's MIM device model.
 
