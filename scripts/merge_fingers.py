@@ -89,11 +89,12 @@ def main():
         text = source.read_text(errors="replace")
         if "\n+" in text:
             raise MeasurementError(f"{source}: continuation lines are not read here")
-        lines = merge(text.splitlines())
-        before = sum(1 for line in text.splitlines() if DEVICE.match(line.strip()))
-        after = sum(1 for line in lines if DEVICE.match(line.strip()))
+        source_lines = text.splitlines()
+        before = sum(1 for line in source_lines if DEVICE.match(line.strip()))
         if before == 0:
             raise MeasurementError(f"{source}: no kit transistor")
+        lines = merge(source_lines)
+        after = sum(1 for line in lines if DEVICE.match(line.strip()))
     except MeasurementError as error:
         print(f"merge_fingers.py: {error}", file=sys.stderr)
         return 1

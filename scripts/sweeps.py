@@ -42,10 +42,8 @@ CONFIDENCE = 0.95
 # beside it for comparison.
 WHOLE_RECORD_START = 2
 
-# The specification's bands for each sample's f0 and Q, read from the lock
+# The specification's bands that the records judge, read from the lock
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "natif.limits.toml"
-
-FAST_CLOCK_MHZ = (1.98, 2.02)
 
 # signoff loads the kit's combined models, whose cap_mim_m3_1 draws 0.47%
 # over the square root of its area (SKY130 combined ngspice models, global
@@ -503,10 +501,11 @@ def command_mismatch(arguments):
 def command_fast_clock(arguments):
     basis = basis_line(arguments.log)
     failures = sim_failures(arguments.log, arguments.corners)
+    band = spec_band("f0_fast_clock")
     lines = [f"Centre frequency at a 20.48 MHz clock, {arguments.run}",
              f"Basis: transistor pulse fit on {basis}; model with the corner's model.json parameters "
              "(a0, eps from the 20.48 MHz integrating window, capacitors of the netlist under test)",
-             f"Stretch limits {FAST_CLOCK_MHZ[0]} to {FAST_CLOCK_MHZ[1]} MHz; the ideal ratios give exactly twice "
+             f"Stretch limits {band[0]} to {band[1]} MHz; the ideal ratios give exactly twice "
              "the 10.24 MHz f0",
              "", f"{'corner':<8} {'fs_mhz':>9} {'f0_transistors':>14} {'q_transistors':>13} {'f0_model':>9} "
              f"{'q_model':>8} {'error_pct':>9} {'limits':>7}"]
@@ -520,7 +519,7 @@ def command_fast_clock(arguments):
             lines.append(f"{corner:<8} FAILED: {failures[corner]}")
             continue
         error = 100 * (f0_model - f0_transistors) / f0_transistors
-        met = "met" if FAST_CLOCK_MHZ[0] <= f0_transistors / 1e6 <= FAST_CLOCK_MHZ[1] else "missed"
+        met = "met" if band[0] <= f0_transistors / 1e6 <= band[1] else "missed"
         lines.append(f"{corner:<8} {record['fs'] / 1e6:9.4f} {f0_transistors / 1e6:14.5f} {q_transistors:13.4f} "
                      f"{f0_model / 1e6:9.5f} {q_model:8.4f} {error:+9.3f} {met:>7}")
     Path(arguments.out).write_text("\n".join(lines) + "\n")
